@@ -1,0 +1,5 @@
+import sys
+
+from gavrel.cli import main
+
+sys.exit(main())

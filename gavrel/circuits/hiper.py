@@ -1,0 +1,72 @@
+"""HiPeR latch, transparent while GATE_N is low (the HiPeR paper, Section 2)."""
+
+NAME = "hiper"
+
+PORTS = ("Q", "D", "GATE_N", "VDD", "VSS")
+INPUTS = ("D", "GATE_N")
+OUTPUTS = ("Q",)
+
+# the core stores dn and the output inverter restores it, so Q = D
+TOPOLOGY = (
+    # input inverter
+    ("MNIN", "n", "dn", "D", "VSS"),
+    ("MPIN", "p", "dn", "D", "VDD"),
+
+    # clock inverters, one for each write path
+    ("MNCA", "n", "ckb_a", "GATE_N", "VSS"),
+    ("MPCA", "p", "ckb_a", "GATE_N", "VDD"),
+    ("MNCB", "n", "ckb_b", "GATE_N", "VSS"),
+    ("MPCB", "p", "ckb_b", "GATE_N", "VDD"),
+
+    # TG1 and TG2
+    ("MN1", "n", "dn", "ckb_a", "qint"),
+    ("MP1", "p", "dn", "GATE_N", "qint"),
+    ("MN2", "n", "dn", "ckb_b", "int2"),
+    ("MP2", "p", "dn", "GATE_N", "int2"),
+
+    # I2
+    ("MPI2", "p", "int3", "int2", "VDD"),
+    ("MNI2", "n", "int3", "int2", "VSS"),
+
+    # I1, clocked off while transparent
+    ("MPI1", "p", "i1p", "int3", "VDD"),
+    ("MP7", "p", "int2", "ckb_b", "i1p"),
+    ("MNI1", "n", "int2", "int3", "i1n"),
+    ("MN7", "n", "i1n", "GATE_N", "VSS"),
+
+    # int1a and int1b, MN3 over MP3 and MP4 over MN4
+    ("MP3", "p", "int1a", "int2", "VDD"),
+    ("MN3", "n", "int1a", "qint", "VSS"),
+    ("MP4", "p", "int1b", "qint", "VDD"),
+    ("MN4", "n", "int1b", "int2", "VSS"),
+
+    # output C-element
+    ("MP5", "p", "cp", "int1a", "VDD"),
+    ("MP6", "p", "qint", "int3", "cp"),
+    ("MN5", "n", "qint", "int3", "cn"),
+    ("MN6", "n", "cn", "int1b", "VSS"),
+
+    # output inverter
+    ("MNOUT", "n", "Q", "qint", "VSS"),
+    ("MPOUT", "p", "Q", "qint", "VDD"),
+)
+
+STORAGE = ("qint", "int2", "int3", "int1a", "int1b")
+
+# layout slots, nMOS and pMOS device of each; fingers add slots and the placer breaks the
+# diffusion where neighbours share no net
+COLUMNS = (
+    ("MNOUT", "MPOUT"),
+    ("MN4", "MP3"),
+    ("MN3", "MP4"),
+    ("MN6", "MP5"),
+    ("MN5", "MP6"),
+    ("MNI2", "MPI2"),
+    ("MNI1", "MP7"),
+    ("MN7", "MPI1"),
+    ("MNCB", "MPCB"),
+    ("MN2", "MP2"),
+    ("MN1", "MP1"),
+    ("MNCA", "MPCA"),
+    ("MNIN", "MPIN"),
+)

@@ -1,0 +1,3 @@
+from gavrel.layout.cell import generate
+
+__all__ = ["generate"]

@@ -1,0 +1,39 @@
+from dataclasses import dataclass
+
+from gavrel.layout.draw import draw_cell
+from gavrel.layout.lef import write_lef
+from gavrel.layout.placer import place
+from gavrel.layout.router import route
+from gavrel.layout.template import build_template
+from gavrel.tech import load_layers, load_rules
+
+
+@dataclass
+class Generated:
+    layout: object
+    cell: object
+    lef: str
+    placement: object
+    routes: dict
+    passes: int
+
+    @property
+    def width_um(self):
+        return self.placement.width * self.layout.dbu
+
+    @property
+    def height_um(self):
+        return self.placement.template.height * self.layout.dbu
+
+
+def generate(cell, kit="ihp-sg13g2", columns=None):
+    """Place, route and draw a cell from its circuit description, and write its LEF from the drawing."""
+    rules = load_rules(kit)
+    layers = load_layers(kit)
+    template = build_template(rules)
+    placement = place(cell, template, columns)
+    grid, routes, passes = route(placement)
+    canvas = draw_cell(cell.name, placement, grid, routes, layers)
+    family = cell.family
+    lef = write_lef(canvas.layout, canvas.cell, layers, family.PORTS, family.INPUTS, family.OUTPUTS)
+    return Generated(canvas.layout, canvas.cell, lef, placement, routes, passes)

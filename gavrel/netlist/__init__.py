@@ -1,0 +1,1 @@
+"""Netlists written from the circuit families."""
