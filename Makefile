@@ -6,6 +6,10 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must point at the folder that holds ihp-sg13g2)
 endif
 
+# each stage ends with a line of its time, which CI collects
+STAGE = start=$$(date +%s); $(1); status=$$?; \
+	echo "== stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
+
 .PHONY: all venv cells views signoff unit test clean
 
 all: signoff
@@ -20,7 +24,7 @@ $(VENV)/ready: pyproject.toml
 
 # schematic, layout and LEF of every size set, into build/
 cells: venv
-	$(PY) -m gavrel cells
+	@$(call STAGE,$(PY) -m gavrel cells,cells)
 
 # copy the rebuilt schematics and abstracts over the committed ones
 views: cells
@@ -28,10 +32,10 @@ views: cells
 	cp build/lef/*.lef lib/lef/
 
 signoff: cells
-	signoff run signoff/gavrel.toml
+	@$(call STAGE,signoff run signoff/gavrel.toml,signoff)
 
 unit: venv
-	$(PY) -m pytest -q tests
+	@$(call STAGE,$(PY) -m pytest -q tests,unit)
 
 test: unit signoff
 

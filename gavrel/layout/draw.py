@@ -15,7 +15,6 @@ LAYERS = {
     "via1": "Via1.drawing",
     "m2": "Metal2.drawing",
     "boundary": "prBoundary.boundary",
-    "label": "TEXT.drawing",
 }
 
 
@@ -253,6 +252,15 @@ def _routes(canvas, template, placement, grid, routes):
             middle = route.window[len(route.window) // 2]
             track, position = middle[1], middle[2]
             canvas.text("m1_text", net, placement.x(position), tracks[track])
+
+        # internal nets are labelled too, on the text layer and never on the pin layer, so that
+        # benches and measurements on the layout find them by name
+        if not pin_net:
+            runs = [(len(run), track, run) for track in range(len(tracks))
+                    for run in _runs(sorted(node[2] for node in nodes if node[0] == "m1" and node[1] == track))]
+            if runs:
+                _, track, run = max(runs)
+                canvas.text("m1_text", net, placement.x(run[len(run) // 2]), tracks[track])
 
     # same-net pieces closer than the space rule, such as a via beside its own net's track, are joined
     for key, rule, regions in (("m1", "M1.b", canvas.net_m1), ("m2", "M2.b", canvas.net_m2)):

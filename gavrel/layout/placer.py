@@ -5,6 +5,9 @@ from gavrel.layout.template import nm
 SUPPLIES = ("VDD", "VSS")
 ROWS = ("n", "p")
 
+# a device of more fingers belongs to a drive strength beyond this library
+FINGERS = range(1, 9)
+
 
 class PlacementError(Exception):
     pass
@@ -104,6 +107,9 @@ def _fingers(device, template, orientation):
 
 
 def _check_width(device, template):
+    if device.fingers not in FINGERS:
+        raise PlacementError(f"{device.name}: {device.fingers} fingers is outside the template's range "
+                             f"{FINGERS.start} to {FINGERS.stop - 1}")
     width = nm(device.width, template.grid)
     rules = template.rules
     least = nm(rules["Cnt.a"] + 2 * rules["Cnt.c"], template.grid)

@@ -14,10 +14,10 @@ CONTACT = 1.0
 PIN = 1.0
 # Metal2 runs mostly vertical; a horizontal jumper costs more than a track
 JUMPER_STEP = 3.0
-ATTEMPTS = ((3.0, 0), (3.0, 4), (6.0, 0), (1.5, 0), (6.0, 4), (3.0, 7))
+ATTEMPTS = ((3.0, 0), (3.0, 2), (6.0, 4), (1.5, 0), (3.0, 4), (6.0, 0), (3.0, 7), (1.5, 4))
 BUS_STEP = 1.5
 
-ITERATIONS = 300
+ITERATIONS = 250
 HISTORY = 1.0
 PRESENT_GROWTH = 1.5
 PRESENT_CAP = 1000.0
@@ -259,17 +259,22 @@ class Router:
         self.grid = grid
         self.seed = seed
         self.usage = defaultdict(set)
-        for resource, net in grid.fixed.items():
-            self.usage[resource].add(net)
         self.history = defaultdict(float)
         self.present = 0.5
+
+    def users(self, resource):
+        """Nets on a resource: the routed ones and the one whose device holds it for good."""
+        users = set(self.usage.get(resource, ()))
+        if resource in self.grid.fixed:
+            users.add(self.grid.fixed[resource])
+        return users
 
     def occupancy(self, resource, net, own):
         if resource in own:
             return 0.0, 0
         others = set()
         for other in self.grid.conflicts(resource):
-            others |= self.usage.get(other, set())
+            others |= self.users(other)
         others.discard(net)
         return self.history[resource], len(others)
 
@@ -360,8 +365,7 @@ class Router:
         for route in routes.values():
             for resource in route.resources:
                 for other in self.grid.conflicts(resource):
-                    users = self.usage.get(other, set()) - {route.net}
-                    if users:
+                    if self.users(other) - {route.net}:
                         clashes.add(resource)
         return clashes
 

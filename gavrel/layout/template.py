@@ -132,9 +132,11 @@ def build_template(rules):
     if pitch - pad_width < r("M1.b"):
         raise TemplateError("contact pads of neighbouring sources and drains are closer than M1.b")
 
-    # horizontal Metal1 tracks between the contact rows, spread evenly; a via widens its track
-    track_width = up(max(r("M1.a"), contact + 2 * r("M1.c")), 2 * grid)
+    # horizontal Metal1 tracks between the contact rows, spread evenly. A track is as wide as a
+    # via landing: six narrower tracks fit, but each via then blocks both neighbouring tracks,
+    # and the HiPeR latch routes on five wide tracks and not on six narrow ones.
     bump_width = up(via + 2 * r("V1.c"), 2 * grid)
+    track_width = up(max(r("M1.a"), contact + 2 * r("M1.c"), bump_width), 2 * grid)
     low = n_contact + pad_height // 2 + r("M1.b") + track_width // 2
     high = p_contact - pad_height // 2 - r("M1.b") - track_width // 2
     count = (high - low) // (track_width + r("M1.b")) + 1

@@ -24,6 +24,10 @@ class SpiceError(RuntimeError):
     pass
 
 
+# ngspice processes started by this interpreter, for the run counts that CI prints
+started = 0
+
+
 def kit_root() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -83,6 +87,8 @@ def run(deck: str, folder, expect=()) -> dict[str, float]:
     if program is None:
         raise SpiceError("ngspice is not on PATH")
 
+    global started
+    started += 1
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / DECK).write_text(deck)

@@ -28,7 +28,7 @@ BAND = 0.1
 TEST_CURRENT = 100e-9
 OBSERVE = 100e-9
 
-# hold sweeps: the given window, a wider one for a boundary outside it, then 0.1 ps steps
+# hold sweeps: +-150 ps, a wider one for a boundary outside it, then 0.1 ps steps
 SWEEPS = {"window": (-150e-12, 5e-12, 61), "wide": (-400e-12, 5e-12, 50)}
 FINE_SPACING = 0.1e-12
 FINE_COUNT = 51
@@ -42,7 +42,7 @@ INSTANCES = (("hr", "hiper", "rise"), ("hf", "hiper", "fall"),
 STATE_NETS = ("q", "qint", "int1a", "int1b", "int2", "int3")
 OLD_STATE = {"q": 0, "qint": 1, "int1a": 0, "int1b": 0, "int2": 1, "int3": 0}
 
-# budget rows kept from the plan: core-minutes, minutes on 2 cores
+# fixed budget rows: core-minutes, minutes on 2 cores
 FIXED_ROWS = (("install and unit tests", 4, 4), ("cells and extraction", 2, 1),
               ("held-clock, spacing, delay and energy benches", 6, 3),
               ("loop proof (Release 2)", 15, 8), ("routed block", 4, 4),
@@ -428,7 +428,7 @@ def timing_case(runner):
 
     latch_run = figures[("latch 6 ns, 5 ps step", 2)]
     hit_run = figures[(hit_label, 2)]
-    budget_table("the plan's per-run times (latch 0.75 s, flip-flop 1.5 s)", 0.75, 1.5, 0.75, 1.5)
+    budget_table("the budget's per-run times (latch 0.75 s, flip-flop 1.5 s)", 0.75, 1.5, 0.75, 1.5)
     budget_table(f"measured, 2 at once (latch {latch_run:.2f} s, hit run {hit_run:.2f} s, "
                  f"flip-flop twice the latch)", latch_run, 2 * latch_run, hit_run, 2 * hit_run)
 
@@ -457,7 +457,7 @@ def main():
     unknown = set(arguments.cases) - set(cases)
     if unknown:
         raise RunError(f"no case {sorted(unknown)}")
-    work = arguments.work or Path(tempfile.mkdtemp(prefix="review_cases_"))
+    work = arguments.work or Path(tempfile.mkdtemp(prefix="cases_"))
     work.mkdir(parents=True, exist_ok=True)
     if any(work.iterdir()):
         raise RunError(f"{work} is not empty")

@@ -1,0 +1,492 @@
+Gavrel library manual
+=====================
+
+Gavrel is a library of soft-error hardened latches and flip-flops for IHP SG13G2. Its cells abut the kit's
+sg13g2_stdcell cells, so they can be placed in the same rows. Every cell is built from one description, a
+circuit family and a size set (``cells/<cell>.toml``). The schematic and the layout are both generated from the
+family's device list, so the schematic is never derived from the layout. The layout is drawn with klayout.db on a
+fixed template from a table of the kit's design rules (``gavrel/tech/sg13g2_rules.csv``), and the LEF is written
+from the drawn shapes. No PCell is used and no kit cell is read or copied.
+
+All devices are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um, with the bulk tied to VSS and VDD.
+
+
+Cell template
+-------------
+
+Every size of the template is computed by ``gavrel/layout/template.py`` from the rule table. Each row of that table
+holds the kit's rule name, its value and the deck rule that checks it. The values below are those of the template as
+built for ihp-sg13g2. Coordinates are in um from the lower left corner of the cell.
+
+Rows and wells
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - item
+     - value
+     - origin
+   * - height
+     - 3.78 um
+     - the kit's CoreSite height
+   * - site
+     - 0.48 um
+     - the kit's CoreSite width
+   * - width
+     - a multiple of the site (11.52 um for ga_hiper_lat_1)
+     - the placed slots and the edge margin, rounded up to whole sites
+   * - rails
+     - Metal1, 0.44 um wide, centred on y = 0 (VSS) and y = 3.78 (VDD), full width
+     - the kit cells' VDD and VSS pins
+   * - ties
+     - Activ 0.30 um high, centred on each rail, full width, with a contact every 0.48 um from x = 0.24
+     - the kit cells' ties, one contact a site
+   * - tie implants
+     - P+ under VSS (pSD from y = -0.18 to 0.18), N+ under VDD (Activ without pSD)
+     - pSD.c1 (0.03 um)
+   * - NWell
+     - y = 1.75 to 4.17, and 0.24 um past each side edge, so that neighbours merge
+     - bottom edge as the kit's cells; NW.e (0.24 um) around the N+ tie and at the sides
+   * - pSD of the pMOS row
+     - y = 1.75 to 3.60
+     - bottom on the NWell edge; top at pSD.d1 (0.03 um) from the N+ tie
+   * - nMOS row outer edge
+     - y = 0.48
+     - the tie's pSD edge (0.18) plus pSD.j (0.30 um)
+   * - pMOS row outer edge
+     - y = 3.30
+     - the pSD top edge (3.60) less pSD.i (0.30 um)
+   * - finger width
+     - 0.30 um at least, at most 0.96 um (nMOS) and 1.24 um (pMOS)
+     - Cnt.a plus twice Cnt.c; NW.d (0.31 um) below the NWell and NW.c (0.31 um) inside it
+   * - source and drain contact rows
+     - y = 0.63 (nMOS) and y = 3.15 (pMOS)
+     - the outer edge and Cnt.c (0.07 um) plus half of Cnt.a
+   * - gate pitch
+     - 0.51 um, with a source or drain position every 0.255 um
+     - Gat.a (0.13 um) plus twice Cnt.f (0.11 um) plus Cnt.a (0.16 um)
+   * - edge margin
+     - 0.255 um at least from a side edge to the first source or drain position
+     - half of Act.b beyond the diffusion end
+
+The outer edges of both device rows are fixed, and a wider finger moves only the inner edge toward the middle of the
+cell. So a column order stays valid when the sizes change.
+
+Routing and pins
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - item
+     - value
+     - origin
+   * - contact pads
+     - Metal1, 0.32 um by 0.29 um, on every contacted source and drain
+     - V1.a plus twice V1.c1 for the height, M1.d (0.09 um2) for the width
+   * - Metal1 tracks
+     - six horizontal tracks, 0.16 um wide, at y = 1.035, 1.375, 1.72, 2.06, 2.405 and 2.745
+     - M1.a for the width; as many as fit between the pads at M1.b (0.18 um), spread evenly
+   * - via landing
+     - a track widens to 0.21 um at a Via1
+     - V1.a plus twice V1.c
+   * - gate contacts
+     - a 0.30 um poly pad centred on a track, 0.22 um or more from the diffusion
+     - Cnt.a plus twice Cnt.d; half the pad plus Gat.d (0.07 um)
+   * - poly buses
+     - GatPoly 0.13 um wide below the nMOS row (y = 0.22 to 0.35) and above the pMOS row (y = 3.43 to 3.56)
+     - Gat.d (0.07 um) from the ties
+   * - Metal2 straps
+     - 0.20 um wide, vertical at source and drain positions
+     - V1.a plus twice M2.c, and M2.a
+   * - Metal2 jumpers
+     - horizontal, 0.20 um wide
+     - the router costs a horizontal Metal2 step above a track step, so Metal2 runs mostly vertical
+   * - signal pins
+     - Metal1 with Metal1.pin and a Metal1.text label, on a run of track over five positions (1.31 um)
+     - two Metal2 routing tracks (Metal2 pitch 0.48 um) are crossed wherever the cell is placed
+   * - internal labels
+     - Metal1.text on the longest track run of each internal net
+     - a text layer, never a pin layer
+   * - boundary
+     - prBoundary (189/4) from (0, 0) to (width, 3.78)
+     - the kit's cells
+
+Gates are vertical. A gate that is common to both rows is one poly line from the nMOS row to the pMOS row. A gate
+contact can only be placed on a track that lies 0.22 um or more from the diffusion of its own slot and of both
+neighbours, so a wider device leaves its gate fewer tracks. Neighbouring gates of one net can be joined by a poly bus
+without a track. The Metal2 straps and jumpers are obstructions in the LEF.
+
+The stack nodes cp, cn, i1p and i1n of ga_hiper_lat_1 lie in shared diffusion and have no Metal1 track, so they
+carry no label. Every other internal net is labelled.
+
+Layers
+~~~~~~
+
+The layer numbers are read from the kit's layer map (sg13g2.lyp) by ``gavrel/tech/layers.py`` and are never typed
+into a generator. The numbers read for ihp-sg13g2 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - layer
+     - number
+     - use
+   * - Activ
+     - 1/0
+     - diffusion and ties; N+ is Activ without pSD
+   * - GatPoly
+     - 5/0
+     - gates, poly pads and buses
+   * - Cont
+     - 6/0
+     - contacts to diffusion and poly
+   * - pSD
+     - 14/0
+     - P+ implant of the pMOS row and the substrate tie
+   * - NWell
+     - 31/0
+     - upper part of the cell
+   * - Metal1
+     - 8/0
+     - rails, pads, tracks and pins
+   * - Metal1.pin
+     - 8/2
+     - rails and signal pins
+   * - Metal1.text
+     - 8/25
+     - pin and internal net labels
+   * - Via1
+     - 19/0
+     - Metal1 to Metal2
+   * - Metal2
+     - 10/0
+     - straps and jumpers
+   * - prBoundary
+     - 189/4
+     - cell outline
+
+
+ga_hiper_lat_1
+--------------
+
+ga_hiper_lat_1 is the HiPeR latch of the HiPeR paper, Section 2. It is transparent while GATE_N is low (Q = D),
+latches on the rising edge of GATE_N and holds while GATE_N is high. GATE_N is the paper's CK. The core stores
+``dn``, the inverted input, and the output inverter restores the polarity. Each of the two write paths has its own
+clock inverter (``ckb_a`` for TG1 and ``ckb_b`` for TG2), so that a hit on one clock net cannot open both paths. GATE_N
+drives the pMOS side of both transfer gates directly and reaches only gates inside the cell.
+
+Pins
+~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 36 40
+
+   * - pin
+     - direction
+     - function
+     - Metal1 pin shape
+   * - D
+     - input
+     - data
+     - track at y = 1.72, x = 9.95 to 11.26
+   * - GATE_N
+     - input
+     - clock, transparent while low
+     - track at y = 2.06, x = 9.95 to 11.26
+   * - Q
+     - output
+     - latch output
+     - track at y = 1.035, x = 0.26 to 1.57, with the output inverter's drain pads
+   * - VDD
+     - inout
+     - power
+     - upper rail
+   * - VSS
+     - inout
+     - ground
+     - lower rail
+
+Devices
+~~~~~~~
+
+Widths are in um. The total width is the width per finger times the fingers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 6 9 9 9 9 8 9 31
+
+   * - device
+     - type
+     - drain
+     - gate
+     - source
+     - width per finger
+     - fingers
+     - total width
+     - role
+   * - MNIN
+     - n
+     - dn
+     - D
+     - VSS
+     - 0.50
+     - 1
+     - 0.50
+     - input inverter
+   * - MPIN
+     - p
+     - dn
+     - D
+     - VDD
+     - 0.75
+     - 1
+     - 0.75
+     - input inverter
+   * - MNCA
+     - n
+     - ckb_a
+     - GATE_N
+     - VSS
+     - 0.40
+     - 1
+     - 0.40
+     - clock inverter A, for TG1
+   * - MPCA
+     - p
+     - ckb_a
+     - GATE_N
+     - VDD
+     - 0.60
+     - 1
+     - 0.60
+     - clock inverter A, for TG1
+   * - MNCB
+     - n
+     - ckb_b
+     - GATE_N
+     - VSS
+     - 0.40
+     - 1
+     - 0.40
+     - clock inverter B, for TG2
+   * - MPCB
+     - p
+     - ckb_b
+     - GATE_N
+     - VDD
+     - 0.60
+     - 1
+     - 0.60
+     - clock inverter B, for TG2
+   * - MN1
+     - n
+     - dn
+     - ckb_a
+     - qint
+     - 0.30
+     - 2
+     - 0.60
+     - TG1, writes the storage node qint
+   * - MP1
+     - p
+     - dn
+     - GATE_N
+     - qint
+     - 0.60
+     - 2
+     - 1.20
+     - TG1, writes the storage node qint
+   * - MN2
+     - n
+     - dn
+     - ckb_b
+     - int2
+     - 0.30
+     - 1
+     - 0.30
+     - TG2, writes the second loop
+   * - MP2
+     - p
+     - dn
+     - GATE_N
+     - int2
+     - 0.60
+     - 1
+     - 0.60
+     - TG2, writes the second loop
+   * - MPI2
+     - p
+     - int3
+     - int2
+     - VDD
+     - 0.60
+     - 1
+     - 0.60
+     - I2
+   * - MNI2
+     - n
+     - int3
+     - int2
+     - VSS
+     - 0.30
+     - 1
+     - 0.30
+     - I2
+   * - MPI1
+     - p
+     - i1p
+     - int3
+     - VDD
+     - 0.60
+     - 1
+     - 0.60
+     - I1 pull-up
+   * - MP7
+     - p
+     - int2
+     - ckb_b
+     - i1p
+     - 0.60
+     - 1
+     - 0.60
+     - I1 pull-up, on while latching
+   * - MNI1
+     - n
+     - int2
+     - int3
+     - i1n
+     - 0.30
+     - 1
+     - 0.30
+     - I1 pull-down
+   * - MN7
+     - n
+     - i1n
+     - GATE_N
+     - VSS
+     - 0.30
+     - 1
+     - 0.30
+     - I1 pull-down, on while latching
+   * - MP3
+     - p
+     - int1a
+     - int2
+     - VDD
+     - 0.30
+     - 1
+     - 0.30
+     - drives int1a, must be dominated by MN3
+   * - MN3
+     - n
+     - int1a
+     - qint
+     - VSS
+     - 0.30
+     - 1
+     - 0.30
+     - drives int1a, must dominate MP3
+   * - MP4
+     - p
+     - int1b
+     - qint
+     - VDD
+     - 0.60
+     - 2
+     - 1.20
+     - drives int1b, must dominate MN4
+   * - MN4
+     - n
+     - int1b
+     - int2
+     - VSS
+     - 0.30
+     - 1
+     - 0.30
+     - drives int1b, must be dominated by MP4
+   * - MP5
+     - p
+     - cp
+     - int1a
+     - VDD
+     - 0.60
+     - 1
+     - 0.60
+     - C-element pull-up
+   * - MP6
+     - p
+     - qint
+     - int3
+     - cp
+     - 0.60
+     - 1
+     - 0.60
+     - C-element pull-up
+   * - MN5
+     - n
+     - qint
+     - int3
+     - cn
+     - 0.30
+     - 1
+     - 0.30
+     - C-element pull-down
+   * - MN6
+     - n
+     - cn
+     - int1b
+     - VSS
+     - 0.30
+     - 1
+     - 0.30
+     - C-element pull-down
+   * - MNOUT
+     - n
+     - Q
+     - qint
+     - VSS
+     - 0.37
+     - 2
+     - 0.74
+     - output inverter
+   * - MPOUT
+     - p
+     - Q
+     - qint
+     - VDD
+     - 0.56
+     - 2
+     - 1.12
+     - output inverter
+
+The core sizes are the aspect ratios of the HiPeR paper, Section 3, at 0.30 um per unit of W/L, which is the least
+Activ width that takes a contact. The output inverter has the widths of sg13g2_inv_1 (0.74 um and 1.12 um) in two
+fingers. The input and clock inverters are smaller (0.50/0.75 um and 0.40/0.60 um) because they drive only gates and
+diffusion inside the cell. At these widths their gate contacts reach the middle tracks.
+
+Size
+~~~~
+
+The cell is 11.52 um by 3.78 um, which is 43.546 um2. It holds 26 devices in 21 slots, five of them empty where the
+diffusion is broken between neighbours that share no net. The figures were printed by ``make cells`` (the
+``gavrel cells`` command reports the size of each cell it draws) and by ``signoff run signoff/gavrel.toml``, whose
+figure ga_hiper_lat_1.area_um2 is 43.546.
+
+
+Sign-off status
+---------------
+
+The last ``signoff run signoff/gavrel.toml`` ended with this verdict::
+
+   SIGNOFF OPEN gavrel (not signed off): 8 passed; open: routed, logic, liberty, arcs, spec; not applicable: goals, faults
+
+The checks lock, drc, abutment, lvs, pex, lef, original and rebuilt pass for ga_hiper_lat_1. The library is not
+signed off. The open checks fail on items that are listed, with their reasons, on ``signoff/pending``. These are the
+routed block, the Verilog model, the Liberty files and their arcs, and the specification's rows for benches and cells
+that do not exist yet.

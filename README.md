@@ -1,0 +1,58 @@
+# Gavrel
+
+Gavrel is a library of soft-error hardened latches and flip-flops for IHP SG13G2. A cell is described once, as a circuit family and a set of transistor sizes. From that description Gavrel writes the schematic, draws the layout with klayout.db from a table of the kit's design rules, and writes the LEF. The library is then judged by the machine's `signoff` command. The first cell, ga_hiper_lat_1, is drawn and passes DRC, abutment, LVS and the LEF check. The manual starts at doc/index.rst.
+
+## Setting up
+
+On a fresh machine, two commands are needed:
+
+| command | work |
+|---|---|
+| `make` | creates the venv, builds every drawn cell (schematic, layout and LEF into build/) and runs the sign-off (`signoff run signoff/gavrel.toml`) |
+| `make test` | unit tests (pytest), then the same build and `signoff run` |
+
+PDK_ROOT must point at the folder that holds ihp-sg13g2. The Makefile stops when it is not set.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off (DRC, abutment, LVS, extraction, LEF, rebuilt views, originality and the specification's rows) |
+| KLayout | klayout.db from PyPI in the venv draws every layout. The kit's KLayout DRC deck is run by `signoff`. |
+| ngspice | the schematic function test now, the benches later |
+| Magic and Netgen | extraction and LVS, run by `signoff` |
+
+Only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failing item is listed on signoff/pending, with its reason. CI fails on `SIGNOFF FAIL` and on `SIGNOFF ERROR`.
+
+The Python packages are klayout, numpy, scipy, matplotlib and pytest. `make` installs all five from PyPI into .venv. Every one of them is served by PyPI, so no substitute is used.
+
+## Other targets
+
+| target | work |
+|---|---|
+| `make cells` | schematic, layout and LEF of every size set under cells/, into build/ |
+| `make views` | copies the rebuilt build/spice and build/lef over lib/, to be committed |
+| `make unit` | the unit tests only |
+| `make signoff` | `make cells`, then `signoff run signoff/gavrel.toml` |
+| `make clean` | removes build/ |
+
+## CI
+
+.ci/run installs what it uses into a fresh clone, then runs `make unit`, `make cells` and `signoff run signoff/gavrel.toml`. It prints the time and run count of each stage, and then signoff/pending. The run passes only when the sign-off ends in `SIGNOFF PASS` or `SIGNOFF OPEN`.
+
+## Repository
+
+| path | contents |
+|---|---|
+| Makefile | the targets above |
+| pyproject.toml | package `gavrel` and its five dependencies |
+| .ci/run | the CI script |
+| gavrel/ | tech (rule table, layer map), circuits (families as data), spice (the ngspice runner), netlist (schematic writer), layout (template, placer, router, drawing, LEF), cli |
+| cells/ | the size sets, one TOML file a cell |
+| lib/ | committed views: lib/spice (schematics) and lib/lef |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the library manual and the design review table |
+| tests/ | unit tests, and tests/cases for inputs that the project writes |
+| build/ | everything built, never committed |
+
+Planned and not present yet: the benches, characterise and loop modules of gavrel/, the bench decks in benches/, Liberty and Verilog under lib/, the routed block in block/, the cell datasheets in doc/cells/, and tests/fixtures and tests/faults.
