@@ -101,8 +101,68 @@ and its findings are added here.
 Cases from the second review
 ----------------------------
 
-This section holds the five failing cases of the second review (issue 4), with their severity, their fixes and
-the tests that cover them.
+A second review read the plan and the specification and raised five cases. Each that a simulation could show was
+run at schematic level with the kit's cornerMOSlv models at the plan's starting sizes, 2 fF on Q and no parasitics.
+The decks are in tests/cases/review and run with ``python3 tests/cases/review/run_cases.py``, outside CI. The
+rules below are carried on signoff/pending until the part they govern is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - SR-1
+     - Write paths are ratioed fights, checked only at ss. In HiPeR-CG, TG1 and TG2 fight the C-element pull-up
+       and I1 statically while int3 waits for both. The probe wrote both values at tt, ss, ff, sf and fs, 1.08,
+       1.2 and 1.32 V, and -40, 25 and 125 C: 14 of 90 HiPeR-CG writes left int2 between 0.30 and 0.72 V at the
+       end of a 1 ns phase and the latch kept the old value, all at 25 C or below, none at the sign-off corners.
+       All 90 HiPeR writes finished (int2 at its level by 391 ps at worst, ss 1.08 V), because I1 is clocked
+       off while transparent and the fight ends when int3 flips.
+     - high
+     - The write check runs both values on every write path at the dominance corners, and CI fails when a committed
+       size set breaks it or dominance, except in fault builds. HiPeR-CG's sizes must pass it before they are
+       committed.
+     - Not built yet: the write bench (pending rows plan:bench:write and plan:sizes:hipercg_write). Probe:
+       write_fight.sp.
+   * - SR-2
+     - A hold time found by bisection on Q can sit where Q is right but qint floats (int2 = 0, int3 = 1, qint
+       still high). The HiPeR probe swept D against the rising GATE_N: no such state at tt (1.2 V, 25 C) or ss
+       (1.08 V, 125 C), but windows of 0.3 to 3.8 ps at 1.08 V and -40 C (tt, ss and sf), where Q gave way to
+       100 nA within 12 ns.
+     - high
+     - A setup or hold trial passes only when qint, int1a, int1b, int2 and int3 settle to the levels of the intended
+       state, as well as Q.
+     - Not built yet: the characteriser (pending row plan:characteriser:hold_state). Probe: hold_float.sp, with
+       planted_float.sp as the floating control.
+   * - SR-3
+     - The loop ranks points by the least critical charge, which mixes recovering glitches with upsets, and measures
+       at tt only, so it can choose a point that one hit upsets.
+     - high
+     - A hardened point with upsets, int1_lost or (HiPeR-CG) undriven above zero at tt or ss is rejected with its
+       reason before the Pareto set is formed.
+     - Not built yet: the sizing loop (pending row plan:loop:reject_upsets).
+   * - SR-4
+     - A point leaves the Pareto set only if another beats it in all four figures. Points of equal finger counts
+       have equal areas, so in a sweep of widths every point stays.
+     - medium
+     - A point leaves the set when another is no worse in all four figures and better in one. A test plants equal
+       areas.
+     - Not built yet: the sizing loop (pending row plan:loop:pareto_ties).
+   * - SR-5
+     - The budget's run counts are too low. With the review's counts and the plan's run times the total is 197
+       core-minutes, about 103 minutes on 2 cores. With run times measured here (0.79 s a 6 ns latch transient,
+       1.03 s a 20 ns hit run at 5 ps around the hit, both with two runs at once) it is 229 core-minutes, about
+       119 minutes.
+     - high
+     - In CI every hit case is classified at q_max and only those that disturb Q at the least charge found so far
+       are bisected. Full per-net searches move to a report target, and characterisation runs are cut to fit.
+       Each stage prints its time and run count.
+     - Not built yet: the hit benches and the characteriser (pending row plan:budget:two_cores). CI prints each
+       stage's time and count now (.ci/run). Probe: timing_latch.sp and timing_hit.sp.
 
 
 Layout routing
