@@ -88,11 +88,9 @@ Routing and pins
      - Metal1, 0.32 um by 0.29 um, on every contacted source and drain
      - V1.a plus twice V1.c1 for the height, M1.d (0.09 um2) for the width
    * - Metal1 tracks
-     - six horizontal tracks, 0.16 um wide, at y = 1.035, 1.375, 1.72, 2.06, 2.405 and 2.745
-     - M1.a for the width; as many as fit between the pads at M1.b (0.18 um), spread evenly
-   * - via landing
-     - a track widens to 0.21 um at a Via1
-     - V1.a plus twice V1.c
+     - five horizontal tracks, 0.21 um wide, at y = 1.06, 1.475, 1.89, 2.305 and 2.72
+     - as wide as a Via1 landing (V1.a plus twice V1.c); as many as fit between the pads at M1.b (0.18 um),
+       spread evenly
    * - gate contacts
      - a 0.30 um poly pad centred on a track, 0.22 um or more from the diffusion
      - Cnt.a plus twice Cnt.d; half the pad plus Gat.d (0.07 um)
@@ -194,15 +192,15 @@ Pins
    * - D
      - input
      - data
-     - track at y = 1.72, x = 9.95 to 11.26
+     - track at y = 1.475, x = 9.695 to 11.005
    * - GATE_N
      - input
      - clock, transparent while low
-     - track at y = 2.06, x = 9.95 to 11.26
+     - track at y = 1.89, x = 7.145 to 9.475
    * - Q
      - output
      - latch output
-     - track at y = 1.035, x = 0.26 to 1.57, with the output inverter's drain pads
+     - track at y = 1.06, x = 0.26 to 1.57, with the output inverter's drain pads
    * - VDD
      - inout
      - power
