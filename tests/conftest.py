@@ -1,5 +1,39 @@
+from pathlib import Path
+
+import pytest
+
+from gavrel.circuits import build
+from gavrel.layout import generate
 from gavrel.spice import runner
+from gavrel.tech import load_layers, load_rules
+
+SIZES = Path(__file__).resolve().parent.parent / "cells" / "ga_hiper_lat_1.toml"
+DRAWN = {}
 
 
 def pytest_terminal_summary(terminalreporter):
     terminalreporter.write_line(f"ngspice runs: {runner.started}")
+
+
+@pytest.fixture(scope="session")
+def drawn():
+    """ga_hiper_lat_1 placed, routed and drawn once for every test that needs it."""
+    # a failure is kept as well, so that the next test does not spend the routing time again
+    if "cell" not in DRAWN:
+        try:
+            DRAWN["cell"] = generate(build(SIZES))
+        except Exception as error:
+            DRAWN["cell"] = error
+    if isinstance(DRAWN["cell"], Exception):
+        raise DRAWN["cell"]
+    return DRAWN["cell"]
+
+
+@pytest.fixture(scope="session")
+def rules():
+    return load_rules()
+
+
+@pytest.fixture(scope="session")
+def layers():
+    return load_layers()

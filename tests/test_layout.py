@@ -7,7 +7,6 @@ import klayout.db as db
 import pytest
 
 from gavrel.circuits import Cell, Device, build
-from gavrel.layout import generate
 from gavrel.layout.placer import FINGERS, PlacementError, place
 from gavrel.layout.router import Grid, Router
 from gavrel.layout.template import USED, TemplateError, build_template
@@ -17,32 +16,6 @@ REPOSITORY = Path(__file__).resolve().parent.parent
 SIZES = REPOSITORY / "cells" / "ga_hiper_lat_1.toml"
 TABLE = REPOSITORY / "gavrel" / "tech" / "sg13g2_rules.csv"
 PORTS = ("Q", "D", "GATE_N", "VDD", "VSS")
-DRAWN = {}
-
-
-def drawn_cell():
-    """ga_hiper_lat_1 placed, routed and drawn once for every test module that needs it."""
-    # a failure is kept as well, so that the next module does not spend the routing time again
-    if "cell" not in DRAWN:
-        try:
-            DRAWN["cell"] = generate(build(SIZES))
-        except Exception as error:
-            DRAWN["cell"] = error
-    if isinstance(DRAWN["cell"], Exception):
-        raise DRAWN["cell"]
-    return DRAWN["cell"]
-
-
-@pytest.fixture(scope="session")
-def drawn():
-    return drawn_cell()
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return load_rules()
-
-
 @pytest.fixture(scope="module")
 def template(rules):
     return build_template(rules)

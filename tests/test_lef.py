@@ -3,12 +3,10 @@ import re
 import klayout.db as db
 import pytest
 
-from gavrel.circuits import build
+from gavrel.circuits import family
 from gavrel.layout.lef import LefError, pin_nets, write_lef
-from gavrel.tech import load_layers
-from test_layout import SIZES, drawn_cell
 
-FAMILY = build(SIZES).family
+FAMILY = family("hiper")
 PINS = {
     "Q": ("OUTPUT", "SIGNAL"),
     "D": ("INPUT", "SIGNAL"),
@@ -16,16 +14,6 @@ PINS = {
     "VDD": ("INOUT", "POWER"),
     "VSS": ("INOUT", "GROUND"),
 }
-
-
-@pytest.fixture(scope="module")
-def layers():
-    return load_layers()
-
-
-@pytest.fixture(scope="session")
-def drawn():
-    return drawn_cell()
 
 
 @pytest.fixture(scope="module")
@@ -97,13 +85,16 @@ def test_pin_piece_on_an_unlabelled_net(drawn, layers):
         lef_of(layout, cell, layers)
 
 
+def erase(shapes, doomed):
+    assert doomed
+    for shape in doomed:
+        shapes.erase(shape)
+
+
 def test_pin_whose_label_is_gone(drawn, layers):
     layout, cell = copy(drawn)
     texts = cell.shapes(layout.layer(*layers["Metal1.text"]))
-    labels = [shape for shape in texts.each(db.Shapes.STexts) if shape.text_string == "Q"]
-    assert labels
-    for shape in labels:
-        texts.erase(shape)
+    erase(texts, [shape for shape in texts.each(db.Shapes.STexts) if shape.text_string == "Q"])
     with pytest.raises(LefError, match="no labelled net"):
         lef_of(layout, cell, layers)
 
@@ -112,10 +103,7 @@ def test_port_without_pin_shape(drawn, layers):
     layout, cell = copy(drawn)
     pins = cell.shapes(layout.layer(*layers["Metal1.pin"]))
     q_region = pin_nets(layout, cell, layers)["Q"]
-    doomed = [shape for shape in pins.each() if not db.Region(shape.polygon).interacting(q_region).is_empty()]
-    assert doomed
-    for shape in doomed:
-        pins.erase(shape)
+    erase(pins, [shape for shape in pins.each() if not db.Region(shape.polygon).interacting(q_region).is_empty()])
     with pytest.raises(LefError, match="no Metal1.pin shape for Q"):
         lef_of(layout, cell, layers)
 
