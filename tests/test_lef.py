@@ -4,7 +4,8 @@ import klayout.db as db
 import pytest
 
 from gavrel.circuits import family
-from gavrel.layout.lef import LefError, pin_nets, write_lef
+from gavrel.layout.lef import PIN_ACCESS, LefError, access_points, pin_nets, write_lef
+from gavrel.tech import load_layers
 
 FAMILY = family("hiper")
 PINS = {
@@ -102,7 +103,7 @@ def test_pin_whose_label_is_gone(drawn, layers):
 def test_port_without_pin_shape(drawn, layers):
     layout, cell = copy(drawn)
     pins = cell.shapes(layout.layer(*layers["Metal1.pin"]))
-    q_region = pin_nets(layout, cell, layers)["Q"]
+    q_region = pin_nets(layout, cell, layers)["Q"]["Metal1"]
     erase(pins, [shape for shape in pins.each() if not db.Region(shape.polygon).interacting(q_region).is_empty()])
     with pytest.raises(LefError, match="no Metal1.pin shape for Q"):
         lef_of(layout, cell, layers)
@@ -122,3 +123,70 @@ def test_pin_shape_on_a_net_that_is_no_port(drawn, layers):
     cell.shapes(layout.layer(*layers["Metal1.text"])).insert(db.Text("spare", db.Trans(box.center().x, box.center().y)))
     with pytest.raises(LefError, match="no ports: spare"):
         lef_of(layout, cell, layers)
+
+
+# pin access: Metal2 tracks of the technology pitch that reach a pin wherever the cell is placed
+
+def access_cell(obstruction_left, obstruction_right):
+    """A 3 um run of Metal1 pin D at y = 1 um, with another net's Metal2 strap across it."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("access")
+    layers = load_layers()
+    for name in ("Metal1.drawing", "Metal1.pin"):
+        cell.shapes(layout.layer(*layers[name])).insert(db.Box(0, 895, 3000, 1105))
+    cell.shapes(layout.layer(*layers["Metal1.text"])).insert(db.Text("D", db.Trans(100, 1000)))
+    if obstruction_right > obstruction_left:
+        cell.shapes(layout.layer(*layers["Metal2.drawing"])).insert(
+            db.Box(obstruction_left, 0, obstruction_right, 3000))
+    return layout, cell, layers
+
+
+def test_each_signal_pin_is_reached_twice(drawn, layers, rules):
+    for net in FAMILY.INPUTS + FAMILY.OUTPUTS:
+        assert access_points(drawn.layout, drawn.cell, layers, rules, net) >= PIN_ACCESS
+
+
+def test_access_on_a_clear_run(rules):
+    # via centres from 145 to 2855 nm: 2710 nm hold five tracks of 480 nm
+    assert access_points(*access_cell(0, 0), rules, "D") == 5
+
+
+def test_access_at_the_pitch_edges(rules):
+    # a strap whose blocked band leaves exactly two pitches on the left and a stub on the right
+    reach = 210 + 100
+    left_end = 145 + 2 * 480
+    layout, cell, layers = access_cell(left_end + reach, 3000 - 145 - reach + 100)
+    assert access_points(layout, cell, layers, rules, "D") == 2
+    layout, cell, layers = access_cell(left_end + reach - 5, 3000 - 145 - reach + 100)
+    assert access_points(layout, cell, layers, rules, "D") == 1
+
+
+def test_access_blocked_by_a_strap_in_the_middle(rules):
+    layout, cell, layers = access_cell(1400, 1600)
+    # free via centres 145 to 1090 and 1910 to 2855 nm: one track each way
+    assert access_points(layout, cell, layers, rules, "D") == 2
+    layout, cell, layers = access_cell(700, 2300)
+    assert access_points(layout, cell, layers, rules, "D") == 0
+
+
+def test_access_refuses_a_missing_pin(drawn, layers, rules):
+    with pytest.raises(LefError, match="no Metal1 pin for SPARE"):
+        access_points(drawn.layout, drawn.cell, layers, rules, "SPARE")
+
+
+@pytest.mark.parametrize("runs", [((0, 3000), (0, 1000)), ((0, 1000), (0, 3000))])
+def test_access_takes_the_longest_run_in_either_order(rules, runs):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("access")
+    layers = load_layers()
+    for index, (left, right) in enumerate(runs):
+        y = 1000 + index * 1000
+        for name in ("Metal1.drawing", "Metal1.pin"):
+            cell.shapes(layout.layer(*layers[name])).insert(db.Box(left, y - 105, right, y + 105))
+        # the runs are one net: a strap joins them at their left ends
+        cell.shapes(layout.layer(*layers["Metal1.drawing"])).insert(db.Box(0, 1000, 160, 2000))
+        cell.shapes(layout.layer(*layers["Metal1.pin"])).insert(db.Box(0, 1000, 160, 2000))
+    cell.shapes(layout.layer(*layers["Metal1.text"])).insert(db.Text("D", db.Trans(80, 1000)))
+    assert access_points(layout, cell, layers, rules, "D") == 5

@@ -14,6 +14,7 @@ LAYERS = {
     "m1_text": "Metal1.text",
     "via1": "Via1.drawing",
     "m2": "Metal2.drawing",
+    "m2_pin": "Metal2.pin",
     "boundary": "prBoundary.boundary",
 }
 
@@ -42,8 +43,10 @@ class Canvas:
             self.box("m1_pin", left, bottom, right, top)
         self.net_m1.setdefault(net, db.Region()).insert(db.Box(left, bottom, right, top))
 
-    def metal2(self, net, left, bottom, right, top):
+    def metal2(self, net, left, bottom, right, top, pin=False):
         self.box("m2", left, bottom, right, top)
+        if pin:
+            self.box("m2_pin", left, bottom, right, top)
         self.net_m2.setdefault(net, db.Region()).insert(db.Box(left, bottom, right, top))
 
     def square(self, layer, x, y, half):
@@ -198,7 +201,8 @@ def _routes(canvas, template, placement, grid, routes):
             if a[0] != "m2" or b[0] != "m2":
                 continue
             xa, ya, xb, yb = placement.x(a[2]), levels[a[1]], placement.x(b[2]), levels[b[1]]
-            canvas.metal2(net, min(xa, xb) - half_m2, min(ya, yb) - half_m2, max(xa, xb) + half_m2, max(ya, yb) + half_m2)
+            canvas.metal2(net, min(xa, xb) - half_m2, min(ya, yb) - half_m2, max(xa, xb) + half_m2, max(ya, yb) + half_m2,
+                          pin_net)
         for a, b in sorted(route.edges):
             kinds = {a[0]: a, b[0]: b}
             if "m2" not in kinds or not ("m1" in kinds or "pad" in kinds):
@@ -208,9 +212,9 @@ def _routes(canvas, template, placement, grid, routes):
             vertical = any(other[0] == "m2" and other[2] == node[2] and other != node
                            for edge in route.edges for other in edge if node in edge)
             if vertical:
-                canvas.metal2(net, x - half_m2, y - template.m2_end, x + half_m2, y + template.m2_end)
+                canvas.metal2(net, x - half_m2, y - template.m2_end, x + half_m2, y + template.m2_end, pin_net)
             else:
-                canvas.metal2(net, x - template.m2_end, y - half_m2, x + template.m2_end, y + half_m2)
+                canvas.metal2(net, x - template.m2_end, y - half_m2, x + template.m2_end, y + half_m2, pin_net)
 
         for a, b in sorted(route.edges):
             kinds = {a[0]: a, b[0]: b}
@@ -275,7 +279,7 @@ def _routes(canvas, template, placement, grid, routes):
                     if key == "m1":
                         canvas.wire(net, box.left, box.bottom, box.right, box.top, net in placement.ports)
                     else:
-                        canvas.metal2(net, box.left, box.bottom, box.right, box.top)
+                        canvas.metal2(net, box.left, box.bottom, box.right, box.top, net in placement.ports)
 
     # pieces under the least area grow along their longer side
     for key, rule, regions in (("m1", "M1.d", canvas.net_m1), ("m2", "M2.d", canvas.net_m2)):
@@ -295,7 +299,7 @@ def _routes(canvas, template, placement, grid, routes):
                 if key == "m1":
                     canvas.wire(net, *grown, pin=net in placement.ports)
                 else:
-                    canvas.metal2(net, *grown)
+                    canvas.metal2(net, *grown, pin=net in placement.ports)
 
     # a common gate is one poly line from the nMOS row to the pMOS row
     for slot in range(len(slots)):

@@ -14,7 +14,7 @@ CONTACT = 1.0
 PIN = 1.0
 # Metal2 runs mostly vertical; a horizontal jumper costs more than a track
 JUMPER_STEP = 3.0
-ATTEMPTS = ((3.0, 0), (3.0, 2), (6.0, 4), (1.5, 0), (3.0, 4), (6.0, 0), (3.0, 7), (1.5, 4))
+ATTEMPTS = ((3.0, 2), (6.0, 4), (1.5, 4), (1.5, 0), (3.0, 4), (3.0, 0), (6.0, 0), (3.0, 7))
 BUS_STEP = 1.5
 
 ITERATIONS = 250
@@ -233,7 +233,8 @@ class Grid:
                     if row in rows:
                         self._edge(("gate", slot, rows), ("bus", row, slot), CONTACT)
 
-        # pins: a run of tracks long enough for two router vias
+        # pins: a run of track long enough for two router vias, with the Metal2 above it kept clear of
+        # other nets so that the block router can land those vias
         length = placement.template.pin_positions
         for net in placement.ports:
             if net in SUPPLIES:
@@ -244,8 +245,9 @@ class Grid:
             for track in range(tracks):
                 for start in range(0, positions - length + 1):
                     window = [("m1", track, p) for p in range(start, start + length)]
+                    above = [("m2", track + 1, p) for p in range(start, start + length)]
                     for node in window:
-                        self._edge(pin, node, PIN, window)
+                        self._edge(pin, node, PIN, window + above)
 
     @staticmethod
     def node_resources(node):
