@@ -63,8 +63,6 @@ def draw_cell(name, placement, grid, routes, layers):
     template = placement.template
     rules = template.rules
     canvas = Canvas(name, layers)
-    width = placement.width
-    height = template.height
     _template(canvas, template, placement, rules)
     _devices(canvas, template, placement)
     _routes(canvas, template, placement, grid, routes)

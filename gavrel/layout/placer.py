@@ -39,6 +39,8 @@ class Placement:
     slots: list
     ports: tuple
     nets: dict = field(default_factory=dict)
+    origin: int = 0
+    width: int = 0
 
     @property
     def positions(self):

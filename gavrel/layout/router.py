@@ -43,7 +43,6 @@ class Grid:
         self.placement = placement
         self.jumper = JUMPER_STEP if jumper is None else jumper
         template = placement.template
-        rules = template.rules
         self.tracks = len(template.tracks)
         self.levels = self.tracks + 2
         self.positions = placement.positions
