@@ -168,5 +168,73 @@ rules below are carried on signoff/pending until the part they govern is built.
 Layout routing
 --------------
 
-This section holds the review of the change to the layout routing that was made while the first cell was drawn,
-with its failing cases, their fixes and the tests that cover them.
+The plan routed cells in GatPoly and Metal1 with short vertical Metal2 straps. Drawing ga_hiper_lat_1 showed that
+this channel cannot hold the HiPeR latch, and the routing was changed. The failing cases below were found by the
+router and the sign-off runs while the cell was drawn; cases found by the review of the change are added as they
+come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - LR-1
+     - With Metal1 tracks and short Metal2 straps only, ga_hiper_lat_1 did not route in any of about fifteen column
+       orders. The best order still has four nets across a cut between device groups, before pins, and the router
+       left 5 to 30 resources shared after 150 to 400 passes.
+     - high
+     - Poly buses below the nMOS row and above the pMOS row join neighbouring gates of one net without a track.
+       Metal2 straps may run the full height, and horizontal Metal2 jumpers are allowed at three times the cost
+       of a track step. All Metal2 of other nets is an obstruction in the LEF.
+     - ``make cells`` routes the cell in 6 passes; signoff's drc, abutment, lvs and lef checks in CI;
+       tests/test_layout.py (no resource shared after routing).
+   * - LR-2
+     - Six tracks of 0.16 um at a 0.34 um pitch fit between the contact rows, but a via widens its track to
+       0.21 um and then blocks both neighbouring tracks over three positions. None of eight routing attempts
+       finished.
+     - medium
+     - Five tracks as wide as a via landing (0.21 um), spread evenly. Six of the eight attempts now finish, in 6
+       to 217 passes.
+     - ``make cells``; tests/test_layout.py (template track spacing).
+   * - LR-3
+     - A gate's end cap was not held as a routing resource, and once it was, the router dropped the hold when it
+       ripped up the owning net. A ckb_b poly contact then reached into the end cap of MP2 and shorted ckb_b to
+       GATE_N. The kit's DRC passed the cell, and LVS failed it.
+     - high
+     - End-cap zones and supply straps are held for their nets for the whole routing, apart from the routed nets'
+       own use.
+     - signoff's lvs check in CI; tests/test_layout.py::test_routes_share_no_resource, which failed on the earlier
+       code.
+   * - LR-4
+     - Filling same-net gaps of exactly M1.b merged two parallel tracks of one net into a slab wider than 0.3 um,
+       which then needs the 0.22 um space of M1.e from the next track.
+     - medium
+     - Only same-net gaps narrower than M1.b are filled.
+     - signoff's drc check in CI.
+   * - LR-5
+     - Nothing kept other nets' Metal2 off the pin runs. In one routing, straps crossed the GATE_N run so densely
+       that no Via1 landing fitted anywhere along it, so the block router could not reach the pin.
+     - high
+     - The Metal2 above each pin run is held for the pin's net, and that net's Metal2 is pin geometry in the LEF.
+       The generator refuses a cell with a signal pin that fewer than two Metal2 tracks (0.48 um pitch) reach
+       wherever it is placed.
+     - gavrel.layout.lef.access_points, run by every build; tests/test_lef.py (runs of exactly two pitches and
+       5 nm less, a strap across the middle, either order of two runs).
+   * - LR-6
+     - At the widths of sg13g2_inv_1 (0.74 and 1.12 um), the input and clock inverters leave their own slots and
+       their neighbours only the middle track for a gate contact.
+     - medium
+     - The input and clock inverters are 0.50/0.75 um and 0.40/0.60 um. They drive only gates and diffusion inside
+       the cell. The output inverter keeps the widths of sg13g2_inv_1 in two fingers.
+     - cells/ga_hiper_lat_1.toml; tests/test_circuits.py.
+   * - LR-7
+     - HiPeR-CG routes int1a and int1b to I1 as well. The two column orders tried put six nets across one cut, over
+       five tracks, and did not route in eight attempts.
+     - high
+     - None yet. A column order of lower density or more routing capacity is needed before HiPeR-CG, DICE and the
+       flip-flop are drawn.
+     - Not built yet: ga_hipercg_lat_1 (pending row plan:layout:hipercg_routing).
