@@ -169,9 +169,10 @@ Layout routing
 --------------
 
 The plan routed cells in GatPoly and Metal1 with short vertical Metal2 straps. Drawing ga_hiper_lat_1 showed that
-this channel cannot hold the HiPeR latch, and the routing was changed. The failing cases below were found by the
-router and the sign-off runs while the cell was drawn; cases found by the review of the change are added as they
-come.
+this channel cannot hold the HiPeR latch, and the routing was changed. LR-1 to LR-4 were found by the router and the
+sign-off runs while the cell was drawn. The change was then reviewed like the plan, by a reviewer who had no part in
+it, with scratch families of HiPeR-CG, DICE and the flip-flop and a small block through OpenROAD-flow-scripts on the
+ihp-sg13g2 platform. That review found LR-5 to LR-8.
 
 .. list-table::
    :header-rows: 1
@@ -190,15 +191,16 @@ come.
      - Poly buses below the nMOS row and above the pMOS row join neighbouring gates of one net without a track.
        Metal2 straps may run the full height, and horizontal Metal2 jumpers are allowed at three times the cost
        of a track step. All Metal2 of other nets is an obstruction in the LEF.
-     - ``make cells`` routes the cell in 6 passes; signoff's drc, abutment, lvs and lef checks in CI;
+     - ``make cells`` routes the cell (111 passes in the first attempt); signoff's drc, abutment, lvs and lef
+       checks in CI;
        tests/test_layout.py (no resource shared after routing).
    * - LR-2
      - Six tracks of 0.16 um at a 0.34 um pitch fit between the contact rows, but a via widens its track to
        0.21 um and then blocks both neighbouring tracks over three positions. None of eight routing attempts
        finished.
      - medium
-     - Five tracks as wide as a via landing (0.21 um), spread evenly. Six of the eight attempts now finish, in 6
-       to 217 passes.
+     - Five tracks as wide as a via landing (0.21 um), spread evenly. Five of the eight attempts
+       now finish, in 58 to 174 passes.
      - ``make cells``; tests/test_layout.py (template track spacing).
    * - LR-3
      - A gate's end cap was not held as a routing resource, and once it was, the router dropped the hold when it
@@ -216,25 +218,39 @@ come.
      - Only same-net gaps narrower than M1.b are filled.
      - signoff's drc check in CI.
    * - LR-5
-     - Nothing kept other nets' Metal2 off the pin runs. In one routing, straps crossed the GATE_N run so densely
-       that no Via1 landing fitted anywhere along it, so the block router could not reach the pin.
+     - Nothing kept other nets' Metal2 off the pin runs. Four straps crossed the GATE_N run with gaps of 0.30 um,
+       where a Via1 landing needs 0.62 um, and OpenROAD's detailed router stopped with "No access point" for
+       GATE_N on 6 of 8 instances in a small block, and for D on 2 more.
      - high
      - The Metal2 above each pin run is held for the pin's net, and that net's Metal2 is pin geometry in the LEF.
-       The generator refuses a cell with a signal pin that fewer than two Metal2 tracks (0.48 um pitch) reach
-       wherever it is placed.
+       The generator refuses a cell with a signal pin that fewer than two Metal2 tracks reach wherever it is placed.
      - gavrel.layout.lef.access_points, run by every build; tests/test_lef.py (runs of exactly two pitches and
-       5 nm less, a strap across the middle, either order of two runs).
+       5 nm less, a strap across the middle, either order of two runs). Not built yet: the routed block, which
+       judges access in the real flow.
    * - LR-6
-     - At the widths of sg13g2_inv_1 (0.74 and 1.12 um), the input and clock inverters leave their own slots and
-       their neighbours only the middle track for a gate contact.
+     - The rule table gave the block router's Metal2 pitch as 0.48 um, from the technology LEF. The flow's
+       ihp-sg13g2 platform lays Metal2 tracks every 0.42 um, so a cell meets the tracks at seven offsets, and a pin
+       that two 0.48 um tracks reach may be missed at one of them.
      - medium
-     - The input and clock inverters are 0.50/0.75 um and 0.40/0.60 um. They drive only gates and diffusion inside
-       the cell. The output inverter keeps the widths of sg13g2_inv_1 in two fingers.
-     - cells/ga_hiper_lat_1.toml; tests/test_circuits.py.
+     - The row holds the platform's 0.42 um, and the pin length and the access check use it. The access count is
+       the least over every offset of the track grid, so it holds for every placement and flip.
+     - tests/test_tech.py compares the row with the platform's track definition; tests/test_lef.py.
    * - LR-7
-     - HiPeR-CG routes int1a and int1b to I1 as well. The two column orders tried put six nets across one cut, over
-       five tracks, and did not route in eight attempts.
+     - The size set said the input and clock inverters were smaller than sg13g2_inv_1 so that their gate contacts
+       reach the middle tracks. On five wide tracks the cell routes with all four inverters at the widths of
+       sg13g2_inv_1, so the reason was false.
+     - low
+     - All four inverters have the widths of sg13g2_inv_1 (0.74 and 1.12 um), the plan's starting sizes. The cell
+       is 11.04 um wide.
+     - cells/ga_hiper_lat_1.toml; tests/test_circuits.py.
+   * - LR-8
+     - The channel routes only column orders with at most five nets across a cut. HiPeR-CG routes int1a and int1b
+       to I1 as well: hand-written orders put six nets across a cut and did not route, and an order searched for
+       low density (five) routed in 19 passes and passed drc, lvs, abutment and lef. The best DICE order found has
+       six nets across a cut and the flip-flop's ten, and neither routed. A finer Metal2 model with square via
+       landings was tried and routed neither.
      - high
-     - None yet. A column order of lower density or more routing capacity is needed before HiPeR-CG, DICE and the
-       flip-flop are drawn.
-     - Not built yet: ga_hipercg_lat_1 (pending row plan:layout:hipercg_routing).
+     - None yet. The column order becomes a search in the placer, gated on cut density before routing, and the
+       template gets more routing capacity (a second routing direction on Metal2) before DICE and the flip-flop
+       are drawn.
+     - Not built yet: ga_hipercg_lat_1, ga_dice_lat_1 and ga_hipercg_dff_1 (pending row plan:layout:capacity).

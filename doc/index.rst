@@ -35,7 +35,7 @@ Rows and wells
      - 0.48 um
      - the kit's CoreSite width
    * - width
-     - a multiple of the site (11.52 um for ga_hiper_lat_1)
+     - a multiple of the site (11.04 um for ga_hiper_lat_1)
      - the placed slots and the edge margin, rounded up to whole sites
    * - rails
      - Metal1, 0.44 um wide, centred on y = 0 (VSS) and y = 3.78 (VDD), full width
@@ -105,7 +105,8 @@ Routing and pins
      - the router costs a horizontal Metal2 step above a track step, so Metal2 runs mostly vertical
    * - signal pins
      - Metal1 with Metal1.pin and a Metal1.text label, on a run of track over five positions (1.31 um)
-     - two Metal2 routing tracks (Metal2 pitch 0.48 um) are crossed wherever the cell is placed
+     - two Metal2 routing tracks of the flow's ihp-sg13g2 platform (0.42 um pitch) reach the pin wherever the cell
+       is placed, and other nets' Metal2 keeps off the run
    * - internal labels
      - Metal1.text on the longest track run of each internal net
      - a text layer, never a pin layer
@@ -192,15 +193,15 @@ Pins
    * - D
      - input
      - data
-     - track at y = 1.475, x = 9.695 to 11.005
+     - track at y = 1.475, x = 9.455 to 10.765
    * - GATE_N
      - input
      - clock, transparent while low
-     - track at y = 1.89, x = 7.145 to 9.475
+     - track at y = 2.305, x = 8.69 to 10.765
    * - Q
      - output
      - latch output
-     - track at y = 1.06, x = 0.26 to 1.57, with the output inverter's drain pads
+     - track at y = 2.305, x = 0.275 to 1.585, with the output inverter's drain pads
    * - VDD
      - inout
      - power
@@ -233,54 +234,54 @@ Widths are in um. The total width is the width per finger times the fingers.
      - dn
      - D
      - VSS
-     - 0.50
+     - 0.74
      - 1
-     - 0.50
+     - 0.74
      - input inverter
    * - MPIN
      - p
      - dn
      - D
      - VDD
-     - 0.75
+     - 1.12
      - 1
-     - 0.75
+     - 1.12
      - input inverter
    * - MNCA
      - n
      - ckb_a
      - GATE_N
      - VSS
-     - 0.40
+     - 0.74
      - 1
-     - 0.40
+     - 0.74
      - clock inverter A, for TG1
    * - MPCA
      - p
      - ckb_a
      - GATE_N
      - VDD
-     - 0.60
+     - 1.12
      - 1
-     - 0.60
+     - 1.12
      - clock inverter A, for TG1
    * - MNCB
      - n
      - ckb_b
      - GATE_N
      - VSS
-     - 0.40
+     - 0.74
      - 1
-     - 0.40
+     - 0.74
      - clock inverter B, for TG2
    * - MPCB
      - p
      - ckb_b
      - GATE_N
      - VDD
-     - 0.60
+     - 1.12
      - 1
-     - 0.60
+     - 1.12
      - clock inverter B, for TG2
    * - MN1
      - n
@@ -449,8 +450,8 @@ Widths are in um. The total width is the width per finger times the fingers.
      - Q
      - qint
      - VSS
-     - 0.37
-     - 2
+     - 0.74
+     - 1
      - 0.74
      - output inverter
    * - MPOUT
@@ -458,23 +459,22 @@ Widths are in um. The total width is the width per finger times the fingers.
      - Q
      - qint
      - VDD
-     - 0.56
-     - 2
+     - 1.12
+     - 1
      - 1.12
      - output inverter
 
 The core sizes are the aspect ratios of the HiPeR paper, Section 3, at 0.30 um per unit of W/L, which is the least
-Activ width that takes a contact. The output inverter has the widths of sg13g2_inv_1 (0.74 um and 1.12 um) in two
-fingers. The input and clock inverters are smaller (0.50/0.75 um and 0.40/0.60 um) because they drive only gates and
-diffusion inside the cell. At these widths their gate contacts reach the middle tracks.
+Activ width that takes a contact. The 1.20 um devices are two fingers of 0.60 um. The four inverters have the widths of
+sg13g2_inv_1 (0.74 um and 1.12 um).
 
 Size
 ~~~~
 
-The cell is 11.52 um by 3.78 um, which is 43.546 um2. It holds 26 devices in 21 slots, five of them empty where the
+The cell is 11.04 um by 3.78 um, which is 41.731 um2. It holds 26 devices in 20 slots, five of them empty where the
 diffusion is broken between neighbours that share no net. The figures were printed by ``make cells`` (the
 ``gavrel cells`` command reports the size of each cell it draws) and by ``signoff run signoff/gavrel.toml``, whose
-figure ga_hiper_lat_1.area_um2 is 43.546.
+figure ga_hiper_lat_1.area_um2 is 41.731.
 
 
 Sign-off status

@@ -147,15 +147,19 @@ def test_each_signal_pin_is_reached_twice(drawn, layers, rules):
         assert access_points(drawn.layout, drawn.cell, layers, rules, net) >= PIN_ACCESS
 
 
+def pitch(rules):
+    return round(rules["Metal2.pitch"] * 1000)
+
+
 def test_access_on_a_clear_run(rules):
-    # via centres from 145 to 2855 nm: 2710 nm hold five tracks of 480 nm
-    assert access_points(*access_cell(0, 0), rules, "D") == 5
+    # via centres from 145 to 2855 nm
+    assert access_points(*access_cell(0, 0), rules, "D") == 2710 // pitch(rules)
 
 
 def test_access_at_the_pitch_edges(rules):
     # a strap whose blocked band leaves exactly two pitches on the left and a stub on the right
     reach = 210 + 100
-    left_end = 145 + 2 * 480
+    left_end = 145 + 2 * pitch(rules)
     layout, cell, layers = access_cell(left_end + reach, 3000 - 145 - reach + 100)
     assert access_points(layout, cell, layers, rules, "D") == 2
     layout, cell, layers = access_cell(left_end + reach - 5, 3000 - 145 - reach + 100)
@@ -164,8 +168,8 @@ def test_access_at_the_pitch_edges(rules):
 
 def test_access_blocked_by_a_strap_in_the_middle(rules):
     layout, cell, layers = access_cell(1400, 1600)
-    # free via centres 145 to 1090 and 1910 to 2855 nm: one track each way
-    assert access_points(layout, cell, layers, rules, "D") == 2
+    # free via centres 145 to 1090 and 1910 to 2855 nm
+    assert access_points(layout, cell, layers, rules, "D") == 2 * (945 // pitch(rules))
     layout, cell, layers = access_cell(700, 2300)
     assert access_points(layout, cell, layers, rules, "D") == 0
 
@@ -189,4 +193,4 @@ def test_access_takes_the_longest_run_in_either_order(rules, runs):
         cell.shapes(layout.layer(*layers["Metal1.drawing"])).insert(db.Box(0, 1000, 160, 2000))
         cell.shapes(layout.layer(*layers["Metal1.pin"])).insert(db.Box(0, 1000, 160, 2000))
     cell.shapes(layout.layer(*layers["Metal1.text"])).insert(db.Text("D", db.Trans(80, 1000)))
-    assert access_points(layout, cell, layers, rules, "D") == 5
+    assert access_points(layout, cell, layers, rules, "D") == 2710 // pitch(rules)

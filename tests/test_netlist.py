@@ -40,8 +40,8 @@ def test_device_lines(text):
     assert "XMP1 dn GATE_N qint VDD sg13_lv_pmos w=1.2u l=0.13u ng=2" in lines
     assert "XMN6 cn int1b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1" in lines
     assert "XMP7 int2 ckb_b i1p VDD sg13_lv_pmos w=0.6u l=0.13u ng=1" in lines
-    assert "XMPOUT Q qint VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=2" in lines
-    assert "XMNIN dn D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1" in lines
+    assert "XMPOUT Q qint VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1" in lines
+    assert "XMNIN dn D VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1" in lines
 
 
 def test_every_line_well_formed(text):
@@ -66,7 +66,7 @@ def test_fingers_give_total_width(tmp_path):
     cell = sized(tmp_path, "MN3 = { width = 0.30, fingers = 1 }", "MN3 = { width = 0.30, fingers = 3 }")
     assert "XMN3 int1a qint VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=3" in schematic(cell).splitlines()
 
-    cell = sized(tmp_path, "MNOUT = { width = 0.37, fingers = 2 }", "MNOUT = { width = 0.74, fingers = 2 }")
+    cell = sized(tmp_path, "MNOUT = { width = 0.74, fingers = 1 }", "MNOUT = { width = 0.74, fingers = 2 }")
     assert "XMNOUT Q qint VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2" in schematic(cell).splitlines()
 
 

@@ -182,9 +182,11 @@ def rail_width():
 
 
 def metal2_pitch():
-    text = kit("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef").read_text()
-    layer = re.search(r"^LAYER Metal2\s*$(.*?)^END Metal2", text, re.S | re.M).group(1)
-    return float(re.search(r"PITCH\s+(\S+)\s*;", layer).group(1))
+    """The vertical Metal2 track pitch that the flow's ihp-sg13g2 platform gives the block router."""
+    flow = os.environ.get("FLOW_HOME")
+    assert flow, "FLOW_HOME is not set, so the platform's Metal2 tracks can't be read"
+    text = (Path(flow) / "platforms" / "ihp-sg13g2" / "make_tracks.tcl").read_text()
+    return float(re.search(r"^make_tracks Metal2 .*-x_pitch\s+(\S+)", text, re.M).group(1))
 
 
 def inverter_shapes(layer):
