@@ -1,6 +1,6 @@
 # Gavrel
 
-Gavrel is a library of soft-error hardened latches and flip-flops for IHP SG13G2. A cell is described once, as a circuit family and a set of transistor sizes. From that description Gavrel writes the schematic, draws the layout with klayout.db from a table of the kit's design rules, and writes the LEF. The library is then judged by the machine's `signoff` command. The first cell, ga_hiper_lat_1, is drawn and passes DRC, abutment, LVS and the LEF check. The manual starts at doc/index.rst.
+Gavrel is a library of soft-error hardened latches and flip-flops for IHP SG13G2. A cell is described once, as a circuit family and a set of transistor sizes. From that description Gavrel writes the schematic, draws the layout with klayout.db from a table of the kit's design rules, and writes the LEF. The library is then judged by the machine's `signoff` command. The first cell, ga_hiper_lat_1, is drawn and passes signoff's DRC, abutment, LVS, extraction and LEF checks. The manual starts at doc/index.rst.
 
 ## Setting up
 
@@ -38,7 +38,7 @@ The Python packages are klayout, numpy, scipy, matplotlib and pytest. `make` ins
 
 ## CI
 
-.ci/run installs what it uses into a fresh clone, then runs `make unit`, `make cells` and `signoff run signoff/gavrel.toml`. It prints the time and run count of each stage, and then signoff/pending. The run passes only when the sign-off ends in `SIGNOFF PASS` or `SIGNOFF OPEN`.
+.ci/run installs what it uses into a fresh clone (python's venv module where it is missing, and the five packages) and runs `make test`. It prints the time of each stage (install, unit, cells, signoff) and their run counts (tests and ngspice runs, cells drawn and routing passes, sign-off checks), then signoff/pending. The run passes only when the unit tests pass and the sign-off ends in `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
 ## Repository
 
@@ -52,7 +52,7 @@ The Python packages are klayout, numpy, scipy, matplotlib and pytest. `make` ins
 | lib/ | committed views: lib/spice (schematics) and lib/lef |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the library manual and the design review table |
-| tests/ | unit tests, and tests/cases for inputs that the project writes |
+| tests/ | unit tests, and tests/cases for inputs that the project writes (tests/cases/review holds the schematic probes of the second review, run outside CI) |
 | build/ | everything built, never committed |
 
 Planned and not present yet: the benches, characterise and loop modules of gavrel/, the bench decks in benches/, Liberty and Verilog under lib/, the routed block in block/, the cell datasheets in doc/cells/, and tests/fixtures and tests/faults.
