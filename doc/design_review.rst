@@ -170,9 +170,10 @@ Layout routing
 
 The plan routed cells in GatPoly and Metal1 with short vertical Metal2 straps. Drawing ga_hiper_lat_1 showed that
 this channel cannot hold the HiPeR latch, and the routing was changed. LR-1 to LR-4 were found by the router and the
-sign-off runs while the cell was drawn. The change was then reviewed like the plan, by a reviewer who had no part in
-it, with scratch families of HiPeR-CG, DICE and the flip-flop and a small block through OpenROAD-flow-scripts on the
-ihp-sg13g2 platform. That review found LR-5 to LR-8.
+sign-off runs while the cell was drawn. The change then went to a reviewer who had no part in it and got only the
+requirements, the plan and a description of the change. The reviewer put scratch families of HiPeR-CG, DICE and the
+flip-flop through the generators, ran signoff's drawn checks on copies, and routed a small block of the cell with kit
+logic through OpenROAD-flow-scripts on the ihp-sg13g2 platform. That found LR-5 to LR-8.
 
 .. list-table::
    :header-rows: 1
