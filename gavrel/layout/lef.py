@@ -5,6 +5,8 @@ SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
 # Metal2 tracks that must reach every signal pin, wherever the cell is placed
 PIN_ACCESS = 2
 
+PIN_LAYERS = (("Metal1", "Metal1.pin"), ("Metal2", "Metal2.pin"))
+
 
 class LefError(Exception):
     pass
@@ -23,9 +25,6 @@ def _rectangles(region):
                 raise LefError(f"shape at {piece.bbox()} is not a rectangle")
             boxes.append(piece.bbox())
     return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
-
-
-PIN_LAYERS = (("Metal1", "Metal1.pin"), ("Metal2", "Metal2.pin"))
 
 
 def pin_nets(layout, cell, layers):
@@ -69,7 +68,7 @@ def _inside_point(polygon):
 
 
 def write_lef(layout, cell, layers, ports, inputs, outputs, site="CoreSite"):
-    """LEF abstract of a drawn cell: size from prBoundary, pins from Metal1.pin, obstructions from the rest."""
+    """LEF abstract of a drawn cell: size from prBoundary, pins from the pin layers, obstructions from the rest."""
     dbu = layout.dbu
     boundary = db.Region(cell.shapes(layout.layer(*layers["prBoundary.boundary"]))).bbox()
     if boundary.empty():
