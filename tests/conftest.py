@@ -8,7 +8,6 @@ from gavrel.spice import runner
 from gavrel.tech import load_layers, load_rules
 
 SIZES = Path(__file__).resolve().parent.parent / "cells" / "ga_hiper_lat_1.toml"
-DRAWN = {}
 
 
 def pytest_terminal_summary(terminalreporter):
@@ -18,15 +17,8 @@ def pytest_terminal_summary(terminalreporter):
 @pytest.fixture(scope="session")
 def drawn():
     """ga_hiper_lat_1 placed, routed and drawn once for every test that needs it."""
-    # a failure is kept as well, so that the next test does not spend the routing time again
-    if "cell" not in DRAWN:
-        try:
-            DRAWN["cell"] = generate(build(SIZES))
-        except Exception as error:
-            DRAWN["cell"] = error
-    if isinstance(DRAWN["cell"], Exception):
-        raise DRAWN["cell"]
-    return DRAWN["cell"]
+    # pytest keeps a session fixture's failure too, so a routing failure is paid for once
+    return generate(build(SIZES))
 
 
 @pytest.fixture(scope="session")

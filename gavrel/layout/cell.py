@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from gavrel.layout.draw import draw_cell
-from gavrel.layout.lef import PIN_ACCESS, LefError, access_points, write_lef
+from gavrel.layout.lef import PIN_ACCESS, LefError, access_points, pin_nets, write_lef
 from gavrel.layout.placer import place
 from gavrel.layout.router import route
 from gavrel.layout.template import build_template
@@ -35,9 +35,11 @@ def generate(cell, kit="ihp-sg13g2", columns=None):
     grid, routes, passes = route(placement)
     canvas = draw_cell(cell.name, placement, grid, routes, layers)
     family = cell.family
-    lef = write_lef(canvas.layout, canvas.cell, layers, family.PORTS, family.INPUTS, family.OUTPUTS)
+    # the nets of the pin shapes are extracted once for the abstract and the access check
+    pieces = pin_nets(canvas.layout, canvas.cell, layers)
+    lef = write_lef(canvas.layout, canvas.cell, layers, family.PORTS, family.INPUTS, family.OUTPUTS, pieces=pieces)
     for net in family.INPUTS + family.OUTPUTS:
-        reached = access_points(canvas.layout, canvas.cell, layers, rules, net)
+        reached = access_points(canvas.layout, canvas.cell, layers, rules, net, pieces)
         if reached < PIN_ACCESS:
             raise LefError(f"{cell.name} pin {net}: {reached} Metal2 tracks reach it, fewer than {PIN_ACCESS}")
     return Generated(canvas.layout, canvas.cell, lef, placement, routes, passes)

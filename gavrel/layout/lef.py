@@ -67,7 +67,7 @@ def _inside_point(polygon):
     raise LefError(f"empty pin piece at {polygon.bbox()}")
 
 
-def write_lef(layout, cell, layers, ports, inputs, outputs, site="CoreSite"):
+def write_lef(layout, cell, layers, ports, inputs, outputs, site="CoreSite", pieces=None):
     """LEF abstract of a drawn cell: size from prBoundary, pins from the pin layers, obstructions from the rest."""
     dbu = layout.dbu
     boundary = db.Region(cell.shapes(layout.layer(*layers["prBoundary.boundary"]))).bbox()
@@ -76,7 +76,7 @@ def write_lef(layout, cell, layers, ports, inputs, outputs, site="CoreSite"):
     if boundary.left != 0 or boundary.bottom != 0:
         raise LefError(f"{cell.name} prBoundary does not start at the origin")
 
-    pieces = pin_nets(layout, cell, layers)
+    pieces = pin_nets(layout, cell, layers) if pieces is None else pieces
     missing = [port for port in ports if port not in pieces]
     if missing:
         raise LefError(f"{cell.name} has no Metal1.pin shape for {', '.join(missing)}")
@@ -139,15 +139,15 @@ def write_lef(layout, cell, layers, ports, inputs, outputs, site="CoreSite"):
     return "\n".join(lines)
 
 
-def access_points(layout, cell, layers, rules, net):
+def access_points(layout, cell, layers, rules, net, pieces=None):
     """Metal2 routing tracks that reach a signal pin wherever the cell is placed.
 
     A track reaches the pin where a Via1 with its Metal2 landing fits on the pin's longest Metal1 run and keeps
-    M2.b from every other net's Metal2. The count is the least over all placements of a track grid of the
-    technology's Metal2 pitch.
+    M2.b from every other net's Metal2. The count is the least over all placements of a grid of the block
+    router's Metal2 pitch (the rule table's Metal2.pitch).
     """
     dbu = layout.dbu
-    pieces = pin_nets(layout, cell, layers)
+    pieces = pin_nets(layout, cell, layers) if pieces is None else pieces
     if net not in pieces or "Metal1" not in pieces[net]:
         raise LefError(f"{cell.name} has no Metal1 pin for {net}")
     runs = [box for box in _rectangles(pieces[net]["Metal1"]) if box.width() > box.height()]
