@@ -6,11 +6,14 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must point at the folder that holds ihp-sg13g2)
 endif
 
+# the machine's environment may name another kit
+export PDK = ihp-sg13g2
+
 # each stage ends with a line of its time, which CI collects
 STAGE = start=$$(date +%s); $(1); status=$$?; \
 	echo "== stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv cells views signoff unit test clean
+.PHONY: all venv place cells access views signoff unit test clean
 
 all: signoff
 
@@ -22,9 +25,17 @@ $(VENV)/ready: pyproject.toml
 	$(PY) -m pip install --quiet -e .
 	touch $@
 
-# schematic, layout and LEF of every size set, into build/
+# search row orders for every size set and write the chosen one beside it, to be committed
+place: venv
+	@$(call STAGE,$(PY) -m gavrel place --workers $$(nproc),place)
+
+# schematic, layout and LEF of every size set in its committed order, into build/
 cells: venv
 	@$(call STAGE,$(PY) -m gavrel cells,cells)
+
+# every cell of build/lef in every flip among kit cells, routed by OpenROAD
+access: cells
+	@$(call STAGE,$(PY) -m gavrel access,access)
 
 # copy the rebuilt schematics and abstracts over the committed ones
 views: cells
@@ -37,7 +48,7 @@ signoff: cells
 unit: venv
 	@$(call STAGE,$(PY) -m pytest -q tests,unit)
 
-test: unit signoff
+test: unit signoff access
 
 clean:
 	rm -rf build

@@ -225,9 +225,7 @@ logic through OpenROAD-flow-scripts on the ihp-sg13g2 platform. That found LR-5 
      - high
      - The Metal2 above each pin run is held for the pin's net, and that net's Metal2 is pin geometry in the LEF.
        The generator refuses a cell with a signal pin that fewer than two Metal2 tracks reach wherever it is placed.
-     - gavrel.layout.lef.access_points, run by every build; tests/test_lef.py (runs of exactly two pitches and
-       5 nm less, a strap across the middle, either order of two runs). Not built yet: the routed block, which
-       judges access in the real flow.
+     - Superseded by LC-2: pins are Metal1 only, and the access check now looks at other nets' Metal1 as well.
    * - LR-6
      - The rule table gave the block router's Metal2 pitch as 0.48 um, from the technology LEF. The flow's
        ihp-sg13g2 platform lays Metal2 tracks every 0.42 um, so a cell meets the tracks at seven offsets, and a pin
@@ -254,4 +252,113 @@ logic through OpenROAD-flow-scripts on the ihp-sg13g2 platform. That found LR-5 
      - None yet. The column order becomes a search in the placer, gated on cut density before routing, and the
        template gets more routing capacity (a second routing direction on Metal2) before DICE and the flip-flop
        are drawn.
-     - Not built yet: ga_hipercg_lat_1, ga_dice_lat_1 and ga_hipercg_dff_1 (pending row plan:layout:capacity).
+     - Superseded by the whole-cell router below. tests/test_router.py routes a hand-written placement with
+       seven nets across its middle cut (tests/cases/routing/six_across.toml) in Metal1 alone. ga_hipercg_lat_1,
+       ga_dice_lat_1 and ga_hipercg_dff_1 are still to be drawn on it.
+
+
+Review of the layout change
+---------------------------
+
+The channel router was replaced by a router on a grid over the whole cell, as the plan's Placement and Routing
+sections now describe. A reviewer with no part in the change read it against the requirements, the rule table and
+the kit's cells, and timed the channel router. The plan was fixed as below before the grid router was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - LC-1
+     - Widths move only the inner diffusion edge, so a 0.30 um finger has its one contact position on the outer
+       contact line (y = 0.63 or 3.15). Tracks spread from the rails miss both lines, and a contact drawn off the
+       grid takes two tracks over each such column.
+     - high
+     - The tracks are anchored on the two contact lines and spread between them at the least pitch that M1.a
+       and M1.b allow: eight tracks, 0.36 um apart, from y = 0.63 to 3.15.
+     - tests/test_layout.py (tracks on the contact lines, least pitch); signoff's drc and lvs checks in CI.
+   * - LC-2
+     - The access check looked only at other nets' Metal2. The flow's Via1 landing (0.29 x 0.21 um of Metal1)
+       on a 0.16 um pin track with other nets on both neighbouring tracks is 0.175 um from them, under M1.b, so a
+       pin that the check passes can be unreachable for the detailed router.
+     - high
+     - An access point counts only where the Via1 landing, read from the platform's technology LEF, fits on the
+       pin clear of other nets' Metal1 (M1.b, M1.e beside lines wider than 0.3 um) and Metal2 (M2.b), at the worst
+       of the seven offsets of the 0.42 um track grid. Pins are Metal1 only. The router holds each pin's run and
+       the landing area along it, which takes the neighbouring tracks, as resources of the pin's net.
+     - tests/test_lef.py (a landing at M1.b and 5 nm short, neighbours on either side in both orders, wide
+       neighbours, Metal2 at M2.b and short of it, the worst offset); the access check in every build;
+       ``make access`` in CI. The OpenROAD array passes a pin buried under the cell's own Metal1 obstruction
+       (tests/cases/access/covered), a miss listed on signoff/pending as plan:access:covered_pin.
+   * - LC-3
+     - With both rows at their well limits (nMOS to y = 1.44, pMOS from 2.06) a gate contact needs 0.22 um from
+       each, which leaves a window from 1.66 to 1.84 that no track of the old grid crossed.
+     - medium (high for the loop)
+     - The gate track at y = 1.71 lies in that window, and each row's widest finger is the least of its well
+       limit and the gate track less Cnt.e and half a contact: 0.96 um (nMOS) and 1.24 um (pMOS). The size-set
+       loader refuses a wider finger and names the device.
+     - tests/test_layout.py (a finger at each row's limit is drawn, 5 nm wider is refused naming the device, the
+       gate track clears both rows at their limits).
+   * - LC-4
+     - The channel router took 16 s for ga_hiper_lat_1 in its committed order, and a second order did not finish
+       in over seven minutes, so a placement search in every build does not fit the budget.
+     - high
+     - The search is a report target (``make place``) that writes the chosen row orders beside the size set, with
+       the command that wrote them. ``make cells`` and CI route only the committed order, under a limit on passes.
+     - The cells stage of CI prints each cell's routing passes and route core-seconds.
+   * - LC-5
+     - The routed block was the only place where the real router judged the cells' pins, and it comes after the
+       flip-flop and Liberty.
+     - medium
+     - ``make access`` places every drawn cell in every flip and at every offset of the Metal2 tracks among
+       sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dfrbpq_1, and routes it with OpenROAD's global and detailed router
+       from the LEF files. CI fails on any pin-access message or violation.
+     - The access stage of CI; tests/test_array.py.
+
+Building the grid router showed four more things, each fixed in the generator:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - LC-6
+     - With spacing judged on the square distance, a via landing two columns from another net's contact, or a
+       pin's landing area beside the end of another net's run, counted as a conflict that the deck does not see.
+       No order of ga_hiper_lat_1 routed.
+     - high
+     - Conflicts between resources are computed with the euclidian distance, as the kit's deck measures M1.b,
+       M2.b, Gat.b, Cnt.b and V1.b.
+     - tests/test_router.py (conflicts of Metal1 neighbours and of a via landing); signoff's drc check in CI.
+   * - LC-7
+     - A Via1 landing on a contact pad alone is under the least Metal1 area (M1.d), and growing it after routing
+       can meet another net.
+     - medium
+     - The via's Metal1 landing is drawn 0.31 um long across the track, which covers M1.d and adds no conflict
+       that the 0.21 um landing does not already have.
+     - signoff's drc check in CI.
+   * - LC-8
+     - Same-net gaps were filled only below 0.17 um, and a via landing 0.175 um below its own net's contact pad
+       left a notch that M1.b fails.
+     - medium
+     - Same-net gaps are closed by just under half the space rule, so every gap under the rule is filled and no
+       gap at the rule is.
+     - signoff's drc check in CI.
+   * - LC-9
+     - The family's column order puts int1a and int1b across each other under the common gates of MN4 and MP3
+       and of MN3 and MP4, and the router did not finish that order in Metal1 and GatPoly.
+     - medium
+     - The family's column order pairs MN3 with MP3 and MN4 with MP4. The search works on column pairs, a move
+       may exchange the nMOS or the pMOS devices of two columns, so the rows need not pair gate for gate, and the
+       search routes its candidates, widening every diffusion break while one does not route. The kept candidate
+       is improved by single moves judged on the routed result, and its breaks are narrowed again while it still
+       routes.
+     - ``make place``; the committed order of ga_hiper_lat_1; tests/test_search.py.

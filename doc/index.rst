@@ -35,8 +35,8 @@ Rows and wells
      - 0.48 um
      - the kit's CoreSite width
    * - width
-     - a multiple of the site (11.04 um for ga_hiper_lat_1)
-     - the placed slots and the edge margin, rounded up to whole sites
+     - a multiple of the site
+     - the gate columns of the longer row and the edge margin, rounded up to whole sites
    * - rails
      - Metal1, 0.44 um wide, centred on y = 0 (VSS) and y = 3.78 (VDD), full width
      - the kit cells' VDD and VSS pins
@@ -60,7 +60,8 @@ Rows and wells
      - the pSD top edge (3.60) less pSD.i (0.30 um)
    * - finger width
      - 0.30 um at least, at most 0.96 um (nMOS) and 1.24 um (pMOS)
-     - Cnt.a plus twice Cnt.c; NW.d (0.31 um) below the NWell and NW.c (0.31 um) inside it
+     - Cnt.a plus twice Cnt.c; NW.d (0.31 um) below the NWell and NW.c (0.31 um) inside it, both of which
+       also clear the gate track by 0.22 um
    * - source and drain contact rows
      - y = 0.63 (nMOS) and y = 3.15 (pMOS)
      - the outer edge and Cnt.c (0.07 um) plus half of Cnt.a
@@ -72,10 +73,15 @@ Rows and wells
      - half of Act.b beyond the diffusion end
 
 The outer edges of both device rows are fixed, and a wider finger moves only the inner edge toward the middle of the
-cell. So a column order stays valid when the sizes change.
+cell. So a row order stays valid when the widths change within the row limits, which the size-set loader enforces:
+it refuses a finger wider than its row allows and names the device.
 
-Routing and pins
-~~~~~~~~~~~~~~~~
+Routing grid
+~~~~~~~~~~~~
+
+The router works on a grid over the whole cell between the rails. Horizontal Metal1 tracks are anchored on the two
+contact lines of the narrowest finger and spread between them at the least pitch that M1.a and M1.b allow, so every
+finger has a contact on a track. Columns stand at every source, drain and gate position, half the gate pitch apart.
 
 .. list-table::
    :header-rows: 1
@@ -84,43 +90,78 @@ Routing and pins
    * - item
      - value
      - origin
-   * - contact pads
-     - Metal1, 0.32 um by 0.29 um, on every contacted source and drain
-     - V1.a plus twice V1.c1 for the height, M1.d (0.09 um2) for the width
-   * - Metal1 tracks
-     - five horizontal tracks, 0.21 um wide, at y = 1.06, 1.475, 1.89, 2.305 and 2.72
-     - as wide as a Via1 landing (V1.a plus twice V1.c); as many as fit between the pads at M1.b (0.18 um),
-       spread evenly
-   * - gate contacts
-     - a 0.30 um poly pad centred on a track, 0.22 um or more from the diffusion
-     - Cnt.a plus twice Cnt.d; half the pad plus Gat.d (0.07 um)
-   * - poly buses
-     - GatPoly 0.13 um wide below the nMOS row (y = 0.22 to 0.35) and above the pMOS row (y = 3.43 to 3.56)
-     - Gat.d (0.07 um) from the ties
-   * - Metal2 straps
-     - 0.20 um wide, vertical at source and drain positions
-     - V1.a plus twice M2.c, and M2.a
-   * - Metal2 jumpers
-     - horizontal, 0.20 um wide
-     - the router costs a horizontal Metal2 step above a track step, so Metal2 runs mostly vertical
+   * - tracks
+     - eight, at y = 0.63, 0.99, 1.35, 1.71, 2.07, 2.43, 2.79 and 3.15 (0.36 um apart)
+     - the contact lines; M1.a plus M1.b (0.34 um) at least
+   * - gate track
+     - y = 1.71
+     - the only track that lies 0.22 um from both rows at their widest (half of Cnt.a plus Cnt.e, and half the poly
+       pad plus Gat.d)
+   * - columns
+     - every 0.255 um from the first source or drain position
+     - half of the gate pitch
+   * - Metal1
+     - 0.16 um wires on every track and column, both ways, over the diffusion too
+     - M1.a; Metal1 two columns apart keeps M1.b, one column apart does not
+   * - contacts
+     - a source or drain on every track that its diffusion covers with Cnt.c, a pad of 0.26 by 0.16 um; a gate on
+       every track where a 0.30 um poly pad keeps Gat.d and its contact Cnt.e from all diffusion
+     - Cnt.a, Cnt.c, M1.c1; Cnt.d, Gat.d, Cnt.e
+   * - GatPoly
+     - 0.13 um, vertical in the gate columns and horizontal only off the diffusion, on the tracks and on two buses
+       outside the rows (y = 0.285 and 3.495)
+     - Gat.a; Gat.d from the ties and the rows
+   * - Metal2
+     - 0.20 um, vertical only, a Via1 at ten contact steps of cost
+     - V1.a plus twice M2.c; a last resort
    * - signal pins
-     - Metal1 with Metal1.pin and a Metal1.text label, on a run of track over five positions (1.31 um)
-     - two Metal2 routing tracks of the flow's ihp-sg13g2 platform (0.42 um pitch) reach the pin wherever the cell
-       is placed, and other nets' Metal2 keeps off the run
-   * - internal labels
-     - Metal1.text on the longest track run of each internal net
-     - a text layer, never a pin layer
-   * - boundary
-     - prBoundary (189/4) from (0, 0) to (width, 3.78)
-     - the kit's cells
+     - Metal1 only, with Metal1.pin and a Metal1.text label, on a run of track over five columns (1.18 um)
+     - two Metal2 tracks of the flow's ihp-sg13g2 platform (0.42 um pitch) reach the pin at every offset
 
-Gates are vertical. A gate that is common to both rows is one poly line from the nMOS row to the pMOS row. A gate
-contact can only be placed on a track that lies 0.22 um or more from the diffusion of its own slot and of both
-neighbours, so a wider device leaves its gate fewer tracks. Neighbouring gates of one net can be joined by a poly bus
-without a track. The Metal2 straps and jumpers are obstructions in the LEF.
+A source or drain is one terminal that joins every track its diffusion covers, so the router chooses where its
+contact goes, and the drawing adds a contact wherever the net's own Metal1 crosses the same diffusion on another
+track. Supply diffusions are strapped to their rail on the contact line, and the strap grows inward track by track
+while the grid is free. A gate reaches its poly bus and the first track beyond its diffusion, and poly on the
+tracks joins columns where it keeps off the diffusion.
 
-The stack nodes cp, cn, i1p and i1n of ga_hiper_lat_1 lie in shared diffusion and have no Metal1 track, so they
-carry no label. Every other internal net is labelled.
+Spacing is kept by conflicts between resources: two resources of different nets may not both be used where their
+shapes come closer than the rule of their layer (M1.b, M2.b, Gat.b, Cnt.b, V1.b, and M1.e beside the rails). The
+distance is euclidian, as the kit's deck measures it. The gates, the rails and the supply straps are held for their
+nets for the whole routing. Routing is negotiated congestion: every net is routed by Dijkstra's search on costs
+that grow with the nets near each resource and with its history of conflicts, for up to 200 passes. A net left in
+conflict fails the build with the nets named.
+
+A pin's run holds the area of the block router's Via1 landing (0.29 x 0.21 um of Metal1 and 0.29 x 0.20 um of
+Metal2, read from the platform's technology LEF) along its length, so that other nets keep M1.b and M2.b from
+every landing. The landing reaches 0.175 um from the neighbouring tracks, which M1.b does not allow, so a pin run
+takes both neighbouring tracks over its length. Every build then counts the access points of each signal pin on the
+drawn cell: a Metal2 track counts where the landing, centred on the pin, keeps the space rules to every other net,
+and each pin needs two at the worst of the seven offsets of the track grid against the 0.48 um sites. OpenROAD's
+detailed router judges the same from the LEF in ``make access``.
+
+Placement
+~~~~~~~~~
+
+Each row is an ordered list of fingers, one gate column each, and neighbours share a source or drain where their
+nets allow. The two rows need not pair gate for gate: a column may hold gates of two nets or a gate in one row
+only, and a diffusion break in one row is an empty column there. The row orders are data, committed beside the
+size set as ``cells/<cell>.order.toml`` with the command that wrote them, and ``make cells`` routes only that
+order. An entry is a device name with the side of its source (``MN1:s``, source on the left) or drain
+(``MN1:d``), or ``-`` for an empty column.
+
+``make place`` writes the orders. It anneals the family's column pairs with seven fixed seeds and 20,000 moves
+each. A move swaps or moves two columns, exchanges the nMOS or pMOS devices of two columns, or turns the side
+that a device prefers, and every device is oriented for the fewest diffusion breaks. Candidates are scored on
+width, the span of each net, the nets across each cut beyond the six tracks that the contact lines leave free,
+split gate columns, contacts, nets that cross between the rows, and gates that a poly bus can join. Only
+candidates within that density are kept.
+
+The family's own column order and the best thirteen candidates are then routed in parallel, a candidate that
+does not route having every diffusion break widened by one column, up to four times. Of the first three that
+route, in order of score with the family's order first, the one with the fewest Via1, then the fewest gate
+columns, then the least wire cost is kept. It is improved by single moves (a device turned, two neighbouring
+columns swapped or re-paired) while a move routes better, up to six steps, and its empty columns are narrowed
+while it still routes. Every route in the search is limited to 120 passes.
 
 Layers
 ~~~~~~
@@ -140,7 +181,7 @@ into a generator. The numbers read for ihp-sg13g2 are listed below.
      - diffusion and ties; N+ is Activ without pSD
    * - GatPoly
      - 5/0
-     - gates, poly pads and buses
+     - gates, poly pads, poly wires and buses
    * - Cont
      - 6/0
      - contacts to diffusion and poly
@@ -152,7 +193,7 @@ into a generator. The numbers read for ihp-sg13g2 are listed below.
      - upper part of the cell
    * - Metal1
      - 8/0
-     - rails, pads, tracks and pins
+     - rails, supply straps, contact pads, wires and pins
    * - Metal1.pin
      - 8/2
      - rails and signal pins
@@ -164,7 +205,7 @@ into a generator. The numbers read for ihp-sg13g2 are listed below.
      - Metal1 to Metal2
    * - Metal2
      - 10/0
-     - straps and jumpers
+     - vertical wires, where Metal1 and GatPoly cannot finish a net
    * - prBoundary
      - 189/4
      - cell outline

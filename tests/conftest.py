@@ -4,6 +4,8 @@ import pytest
 
 from gavrel.circuits import build
 from gavrel.layout import generate
+from gavrel.layout.placer import load_order, order_path
+from gavrel.layout.template import build_template
 from gavrel.spice import runner
 from gavrel.tech import load_layers, load_rules
 
@@ -15,13 +17,6 @@ def pytest_terminal_summary(terminalreporter):
 
 
 @pytest.fixture(scope="session")
-def drawn():
-    """ga_hiper_lat_1 placed, routed and drawn once for every test that needs it."""
-    # pytest keeps a session fixture's failure too, so a routing failure is paid for once
-    return generate(build(SIZES))
-
-
-@pytest.fixture(scope="session")
 def rules():
     return load_rules()
 
@@ -29,3 +24,15 @@ def rules():
 @pytest.fixture(scope="session")
 def layers():
     return load_layers()
+
+
+@pytest.fixture(scope="session")
+def template(rules):
+    return build_template(rules)
+
+
+@pytest.fixture(scope="session")
+def drawn(template):
+    """ga_hiper_lat_1 placed in its committed order, routed and drawn once for every test that needs it."""
+    cell = build(SIZES, template.finger_limits())
+    return generate(cell, load_order(order_path(SIZES), cell.name))

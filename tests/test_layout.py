@@ -1,5 +1,4 @@
 import functools
-import random
 from pathlib import Path
 from types import ModuleType
 
@@ -7,8 +6,9 @@ import klayout.db as db
 import pytest
 
 from gavrel.circuits import Cell, Device, build
-from gavrel.layout.placer import FINGERS, PlacementError, place
-from gavrel.layout.router import Grid, Router
+from gavrel.layout.placer import (FINGERS, GAP, PlacementError, load_order, order_path, parse_entry, place,
+                                  write_order)
+from gavrel.layout.router import Router
 from gavrel.layout.template import USED, TemplateError, build_template
 from gavrel.tech import load_layers, load_rules
 
@@ -16,29 +16,29 @@ REPOSITORY = Path(__file__).resolve().parent.parent
 SIZES = REPOSITORY / "cells" / "ga_hiper_lat_1.toml"
 TABLE = REPOSITORY / "gavrel" / "tech" / "sg13g2_rules.csv"
 PORTS = ("Q", "D", "GATE_N", "VDD", "VSS")
-@pytest.fixture(scope="module")
-def template(rules):
-    return build_template(rules)
 
 
 def nm(rules, name):
     return round(rules[name] * 1000)
 
 
-def tiny_cell(devices, columns, ports=("Y", "A", "B", "C", "VDD", "VSS")):
+def tiny_cell(devices, ports=("Y", "A", "B", "C", "VDD", "VSS")):
     family = ModuleType("tiny")
     family.NAME = "tiny"
     family.PORTS = ports
     family.INPUTS = tuple(port for port in ports if port not in ("Y", "VDD", "VSS"))
     family.OUTPUTS = ("Y",)
-    family.COLUMNS = columns
     return Cell("tiny", family, list(devices))
 
 
 def inverter(n_width=0.30, p_width=0.60, fingers=1):
-    devices = [Device("MN", "n", "Y", "A", "VSS", n_width, fingers),
-               Device("MP", "p", "Y", "A", "VDD", p_width, fingers)]
-    return tiny_cell(devices, (("MN", "MP"),))
+    return tiny_cell([Device("MN", "n", "Y", "A", "VSS", n_width, fingers),
+                      Device("MP", "p", "Y", "A", "VDD", p_width, fingers)])
+
+
+def inverter_order(fingers=1):
+    sides = ["s", "d"] * fingers
+    return {"n": [f"MN:{side}" for side in sides[:fingers]], "p": [f"MP:{side}" for side in sides[:fingers]]}
 
 
 # template
@@ -50,17 +50,40 @@ def test_template_sizes(template, rules):
     assert template.pitch == nm(rules, "Gat.a") + 2 * nm(rules, "Cnt.f") + nm(rules, "Cnt.a")
 
 
-def test_tracks(template, rules):
+def test_tracks_on_the_contact_lines(template, rules):
     tracks = template.tracks
-    space = nm(rules, "M1.b")
-    assert len(tracks) >= 2
-    for low, high in zip(tracks, tracks[1:]):
-        assert high > low
-        assert high - low - template.track_width >= space
-    n_pad_top = template.n_contact + template.pad_height // 2
-    p_pad_bottom = template.p_contact - template.pad_height // 2
-    assert tracks[0] - template.track_width // 2 - n_pad_top >= space
-    assert p_pad_bottom - (tracks[-1] + template.track_width // 2) >= space
+    contact_in = nm(rules, "Cnt.c") + nm(rules, "Cnt.a") // 2
+    assert tracks[0] == template.n_outer + contact_in
+    assert tracks[-1] == template.p_outer - contact_in
+    assert template.least_width == nm(rules, "Cnt.a") + 2 * nm(rules, "Cnt.c")
+
+
+def test_tracks_at_the_least_pitch(template, rules):
+    tracks = template.tracks
+    least = nm(rules, "M1.a") + nm(rules, "M1.b")
+    steps = [high - low for low, high in zip(tracks, tracks[1:])]
+    assert min(steps) >= least
+    # one more track would come closer than a wire and a space
+    assert (tracks[-1] - tracks[0]) // len(tracks) < least
+    assert len(tracks) == 8 and set(steps) == {360}
+
+
+def test_gate_tracks_clear_both_rows_at_their_limits(template, rules):
+    assert 1 <= len(template.gate_tracks) <= 2
+    clear = max(nm(rules, "Cnt.a") // 2 + nm(rules, "Cnt.e"),
+                (nm(rules, "Cnt.a") + 2 * nm(rules, "Cnt.d")) // 2 + nm(rules, "Gat.d"))
+    for y in template.gate_tracks:
+        assert y in template.tracks
+        assert y - clear >= template.n_outer + template.greatest_width("n")
+        assert y + clear <= template.p_outer - template.greatest_width("p")
+
+
+def test_row_limits_keep_the_well_rules(template, rules):
+    n_top = template.well_edge - max(nm(rules, "NW.d"), nm(rules, "pSD.j"))
+    p_bottom = template.well_edge + max(nm(rules, "NW.c"), nm(rules, "pSD.i"))
+    assert template.n_outer + template.greatest_width("n") <= n_top
+    assert template.p_outer - template.greatest_width("p") >= p_bottom
+    assert template.finger_limits() == {"n": (0.30, 0.96), "p": (0.30, 1.24)}
 
 
 def test_device_rows_clear_the_implant(template, rules):
@@ -81,190 +104,168 @@ def test_template_refuses_a_table_without_a_rule(tmp_path, missing):
         build_template(load_rules(path=path))
 
 
-# placer limits
+# row limits in the size-set loader
+
+def sized(tmp_path, device, width):
+    text = SIZES.read_text()
+    lines = [f"{device} = {{ width = {width}, fingers = 1 }}" if line.startswith(f"{device} =") else line
+             for line in text.splitlines()]
+    path = tmp_path / "ga_hiper_lat_1.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("device, kind", [("MNOUT", "n"), ("MPOUT", "p")])
+def test_finger_at_the_row_limit_is_drawn(tmp_path, template, device, kind):
+    greatest = template.finger_limits()[kind][1]
+    cell = build(sized(tmp_path, device, greatest), template.finger_limits())
+    placement = place(cell, template, load_order(order_path(SIZES), cell.name))
+    heights = [box[3] - box[1] for row, slot, box in placement.activ()
+               if placement.finger(row, slot).device == device]
+    assert heights == [round(greatest * 1000)]
+
+
+@pytest.mark.parametrize("device, kind", [("MNOUT", "n"), ("MPOUT", "p")])
+def test_finger_past_the_row_limit_is_refused(tmp_path, template, device, kind):
+    greatest = template.finger_limits()[kind][1]
+    path = sized(tmp_path, device, round(greatest + 0.005, 3))
+    with pytest.raises(ValueError, match=rf"{device} width .* wider than the {kind}MOS row"):
+        build(path, template.finger_limits())
+
+
+def test_placer_refuses_a_wide_finger_too(template):
+    greatest = template.finger_limits()["n"][1]
+    place(inverter(n_width=greatest), template, inverter_order())
+    with pytest.raises(PlacementError, match="MN: .* wider than the nMOS row"):
+        place(inverter(n_width=round(greatest + 0.005, 3)), template, inverter_order())
+
+
+def test_least_width(template):
+    least = template.finger_limits()["n"][0]
+    place(inverter(n_width=least, p_width=least), template, inverter_order())
+    with pytest.raises(PlacementError, match="narrower"):
+        place(inverter(n_width=least - 0.005), template, inverter_order())
+
 
 def test_fingers_at_the_range_edge(template):
-    placement = place(inverter(fingers=FINGERS.stop - 1), template)
-    assert sum(slot.n is not None for slot in placement.slots) == FINGERS.stop - 1
+    count = FINGERS.stop - 1
+    placement = place(inverter(fingers=count), template, inverter_order(count))
+    assert sum(slot.n is not None for slot in placement.slots) == count
 
 
 @pytest.mark.parametrize("fingers", [0, FINGERS.stop])
 def test_fingers_outside_the_range(template, fingers):
     with pytest.raises(PlacementError, match="fingers"):
-        place(inverter(fingers=fingers), template)
+        place(inverter(fingers=fingers), template, inverter_order(max(fingers, 1)))
 
 
-def test_least_width(template, rules):
-    least = round(rules["Cnt.a"] + 2 * rules["Cnt.c"], 6)
-    assert least == 0.30
-    place(inverter(n_width=least, p_width=least), template)
-    with pytest.raises(PlacementError, match="narrower"):
-        place(inverter(n_width=least - 0.005), template)
-    with pytest.raises(PlacementError, match="narrower"):
-        place(inverter(p_width=least - 0.005), template)
-
-
-def greatest_widths(template, rules):
-    n_top = template.well_edge - max(nm(rules, "NW.d"), nm(rules, "pSD.j"))
-    p_bottom = template.well_edge + max(nm(rules, "NW.c"), nm(rules, "pSD.i"))
-    return (n_top - template.n_outer) / 1000, (template.p_outer - p_bottom) / 1000
-
-
-def test_greatest_nmos_width(template, rules):
-    greatest, _ = greatest_widths(template, rules)
-    place(inverter(n_width=greatest), template)
-    with pytest.raises(PlacementError, match="wider"):
-        place(inverter(n_width=round(greatest + 0.005, 3)), template)
-
-
-def test_greatest_pmos_width(template, rules):
-    _, greatest = greatest_widths(template, rules)
-    place(inverter(p_width=greatest), template)
-    with pytest.raises(PlacementError, match="wider"):
-        place(inverter(p_width=round(greatest + 0.005, 3)), template)
-
-
-# column order
+# orders
 
 @pytest.fixture(scope="module")
 def hiper():
     return build(SIZES)
 
 
-def test_column_order_leaves_out_a_device(hiper, template):
-    columns = [entry for entry in hiper.family.COLUMNS if entry != ("MN4", "MP3")]
-    with pytest.raises(PlacementError, match="leaves out MN4, MP3|leaves out MP3, MN4"):
-        place(hiper, template, columns)
+@pytest.fixture(scope="module")
+def committed(hiper):
+    return load_order(order_path(SIZES), hiper.name)
 
 
-def test_column_order_names_a_device_twice(hiper, template):
-    columns = list(hiper.family.COLUMNS) + [("MN4", None)]
-    with pytest.raises(PlacementError, match="twice"):
-        place(hiper, template, columns)
+def test_committed_order_says_who_wrote_it():
+    first = order_path(SIZES).read_text().splitlines()[0]
+    assert first.startswith("#") and "`gavrel place" in first
 
 
-def test_column_order_names_an_unknown_device(hiper, template):
-    columns = list(hiper.family.COLUMNS) + [("MNX", None)]
+def test_rows_need_not_pair_gate_for_gate(hiper, template, committed):
+    placement = place(hiper, template, committed)
+    split = [slot for slot in placement.slots if slot.n and slot.p and slot.n.gate != slot.p.gate]
+    alone = [slot for slot in placement.slots if (slot.n is None) != (slot.p is None)]
+    assert split or alone
+
+
+@pytest.mark.parametrize("entry", ["MN1", "MN1:x", "MN1:s:d", ":s", 3])
+def test_garbled_entry(entry):
+    with pytest.raises(PlacementError, match="neither"):
+        parse_entry(entry)
+
+
+def test_gap_entry():
+    assert parse_entry(GAP) is None
+    assert parse_entry("MN1:d") == ("MN1", "d")
+
+
+def test_order_leaves_out_a_finger(hiper, template, committed):
+    order = {row: [entry for entry in committed[row] if not entry.startswith("MN4:")] for row in committed}
+    with pytest.raises(PlacementError, match=r"wrong number of fingers of MN4 \(0 of 1\)"):
+        place(hiper, template, order)
+
+
+def test_order_names_an_unknown_device(hiper, template, committed):
+    order = {"n": committed["n"] + ["-", "MNX:s"], "p": committed["p"]}
     with pytest.raises(PlacementError, match="MNX"):
-        place(hiper, template, columns)
+        place(hiper, template, order)
 
 
-def test_column_order_puts_nmos_in_the_pmos_row(hiper, template):
-    columns = [(None, "MNOUT"), (None, "MPOUT")] + list(hiper.family.COLUMNS[1:])
-    with pytest.raises(PlacementError, match="MNOUT.*pMOS row"):
-        place(hiper, template, columns)
+def test_order_puts_nmos_in_the_pmos_row(hiper, template, committed):
+    order = {"n": [entry for entry in committed["n"] if not entry.startswith("MNOUT:")],
+             "p": committed["p"] + ["-", "MNOUT:s"]}
+    with pytest.raises(PlacementError, match="MNOUT is a nMOS device in the pMOS row"):
+        place(hiper, template, order)
 
 
-def test_column_entry_not_a_pair(hiper, template):
-    columns = [("MNOUT",)] + list(hiper.family.COLUMNS[1:])
-    with pytest.raises(PlacementError, match="pair"):
-        place(hiper, template, columns)
-
-
-# diffusion sharing and breaks
-
-def test_shared_net_keeps_the_diffusion(template):
-    devices = [Device("MN1", "n", "x", "A", "VSS", 0.30, 1), Device("MN2", "n", "Y", "B", "x", 0.30, 1)]
-    placement = place(tiny_cell(devices, (("MN1", None), ("MN2", None))), template)
-    assert len(placement.slots) == 2
-    assert placement.slots[0].n.right == placement.slots[1].n.left == "x"
-
-
-def test_unshared_nets_break_the_diffusion(template):
+def test_neighbours_that_share_no_net(template):
     devices = [Device("MN1", "n", "x", "A", "VSS", 0.30, 1), Device("MN2", "n", "Y", "B", "z", 0.30, 1)]
-    placement = place(tiny_cell(devices, (("MN1", None), ("MN2", None))), template)
+    cell = tiny_cell(devices)
+    with pytest.raises(PlacementError, match="MN1 and MN2 share a diffusion but not a net"):
+        place(cell, template, {"n": ["MN1:s", "MN2:s"], "p": []})
+    placement = place(cell, template, {"n": ["MN1:s", GAP, "MN2:s"], "p": []})
     assert len(placement.slots) == 3
-    assert (placement.slots[1].n, placement.slots[1].p) == (None, None)
 
 
-def test_a_break_in_one_row_breaks_both(template):
-    devices = [Device("MN1", "n", "x", "A", "VSS", 0.30, 1), Device("MP1", "p", "Y", "A", "VDD", 0.60, 1),
-               Device("MN2", "n", "Y", "B", "x", 0.30, 1), Device("MP2", "p", "w", "B", "z", 0.60, 1)]
-    placement = place(tiny_cell(devices, (("MN1", "MP1"), ("MN2", "MP2"))), template)
-    assert len(placement.slots) == 3
-    assert (placement.slots[1].n, placement.slots[1].p) == (None, None)
+def test_order_may_not_start_with_an_empty_column(template):
+    with pytest.raises(PlacementError, match="start and end"):
+        place(inverter(), template, {"n": [GAP, "MN:s"], "p": [GAP, "MP:s"]})
 
 
-def mismatch(left, right):
-    return any(a and b and a.right != b.left for a, b in ((left.n, right.n), (left.p, right.p)))
+def test_order_round_trip(tmp_path, hiper, template, committed):
+    placement = place(hiper, template, committed)
+    path = tmp_path / "ga_hiper_lat_1.order.toml"
+    write_order(path, hiper.name, placement.order(), "written by a test")
+    assert load_order(path, hiper.name) == placement.order()
+    assert place(hiper, template, load_order(path, hiper.name)).order() == placement.order()
 
 
-def test_hiper_breaks_only_where_nets_differ(hiper, template):
-    slots = place(hiper, template).slots
-    for index, slot in enumerate(slots):
-        if slot.n is None and slot.p is None:
-            assert 0 < index < len(slots) - 1
-            assert mismatch(slots[index - 1], slots[index + 1]), f"needless break at slot {index}"
-        elif index + 1 < len(slots) and (slots[index + 1].n or slots[index + 1].p):
-            assert not mismatch(slot, slots[index + 1]), f"slots {index} and {index + 1} share no net"
-
-
-def test_hiper_custom_order(hiper, template):
-    columns = [("MN6", "MP5"), ("MN5", "MP6"), ("MNI2", "MPI2"), ("MN1", "MP1")]
-    columns += [entry for entry in hiper.family.COLUMNS if entry not in columns]
-    slots = place(hiper, template, columns).slots
-    devices = [(slot.n.device if slot.n else None, slot.p.device if slot.p else None) for slot in slots]
-    assert devices[:7] == [("MN6", "MP5"), ("MN5", "MP6"), (None, None), ("MNI2", "MPI2"), (None, None),
-                           ("MN1", "MP1"), ("MN1", "MP1")]
-    assert (slots[0].n.right, slots[0].p.right) == ("cn", "cp")
-    assert (slots[1].n.left, slots[1].p.left) == ("cn", "cp")
-
-
-# gate contact tracks
-
-def series(widths):
-    nets = ["VSS", "x1", "x2", "Y"]
-    return [Device(f"MN{index}", "n", nets[index + 1], "ABC"[index], nets[index], width, 1)
-            for index, width in enumerate(widths)]
-
-
-def pseries(widths):
-    nets = ["VDD", "x1", "x2", "Y"]
-    return [Device(f"MP{index}", "p", nets[index + 1], "ABC"[index], nets[index], width, 1)
-            for index, width in enumerate(widths)]
-
-
-def middle_tracks(devices, template, row):
-    names = [device.name for device in devices]
-    columns = [((name, None) if row == "n" else (None, name)) for name in names]
-    placement = place(tiny_cell(devices, columns), template)
-    assert len(placement.slots) == 3
-    return placement.contact_tracks(1)
-
-
-@pytest.mark.parametrize("row, narrow, wide", [("n", 0.30, 0.60), ("p", 0.60, 1.00)])
-def test_contact_tracks_take_the_widest_neighbour(template, row, narrow, wide):
-    make = series if row == "n" else pseries
-    alone = middle_tracks(make([narrow, narrow, narrow]), template, row)
-    left = middle_tracks(make([wide, narrow, narrow]), template, row)
-    right = middle_tracks(make([narrow, narrow, wide]), template, row)
-    middle = middle_tracks(make([narrow, wide, narrow]), template, row)
-    assert left == right == middle
-    assert set(left) < set(alone)
-
-    clear = template.gate_clear
-    if row == "n":
-        edge = template.n_outer + round(wide * 1000)
-        expected = [index for index, y in enumerate(template.tracks) if y - clear >= edge]
-    else:
-        edge = template.p_outer - round(wide * 1000)
-        expected = [index for index, y in enumerate(template.tracks) if y + clear <= edge]
-    assert left == expected
+@pytest.mark.parametrize("text, reason", [
+    (None, "cannot be read"),
+    ("cell = ", "not valid TOML"),
+    ('cell = "ga_other_1"\nn = []\np = []\n', "written for 'ga_other_1'"),
+    ('cell = "ga_hiper_lat_1"\nn = []\n', "keys cell, n and p"),
+    ('cell = "ga_hiper_lat_1"\nn = "MN1:s"\np = []\n', "row n is not a list"),
+])
+def test_bad_order_file(tmp_path, text, reason):
+    path = tmp_path / "ga_hiper_lat_1.order.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(PlacementError, match=reason):
+        load_order(path, "ga_hiper_lat_1")
 
 
 # the drawn cell
+
+@functools.cache
+def kit_layers():
+    return load_layers()
+
 
 def layer_region(generated, name):
     layout = generated.layout
     return db.Region(generated.cell.begin_shapes_rec(layout.layer(*kit_layers()[name])))
 
 
-def test_gates_of_every_device(drawn, rules):
+def test_gates_of_every_device(drawn, rules, template):
     placement = drawn.placement
-    template = placement.template
     gates = (layer_region(drawn, "GatPoly.drawing") & layer_region(drawn, "Activ.drawing")).merged()
     gate_length = nm(rules, "Gat.a")
-    assert gate_length == 130
     total = 0
     for device in build(SIZES).devices:
         row = device.kind
@@ -276,7 +277,7 @@ def test_gates_of_every_device(drawn, rules):
         for slot in slots:
             x = placement.gate_x(slot)
             window.insert(db.Box(x - template.half, band[0], x + template.half, band[1]))
-        pieces = [polygon for polygon in (gates & window).each()]
+        pieces = list((gates & window).each())
         assert len(pieces) == device.fingers, device.name
         for polygon in pieces:
             box = polygon.bbox()
@@ -293,11 +294,6 @@ def test_cell_frame(drawn):
     boundary = layer_region(drawn, "prBoundary.boundary").merged()
     assert boundary.count() == 1
     assert boundary.bbox() == db.Box(0, 0, width, 3780)
-
-
-@functools.cache
-def kit_layers():
-    return load_layers()
 
 
 def labels(generated):
@@ -330,52 +326,51 @@ def test_port_labels(drawn):
 
 def test_internal_labels_on_no_pin_layer(drawn):
     pins = layer_region(drawn, "Metal1.pin")
+    internal = set()
     for text, layers, point in labels(drawn):
         if text in PORTS:
             continue
+        internal.add(text)
         assert not any(name.endswith(".pin") for name in layers), f"internal label {text} on {layers}"
         spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
         assert (spot & pins).is_empty(), f"internal label {text} sits on a Metal1.pin shape"
+    # every routed internal net has metal, so every one carries a label
+    assert internal == {net for net in drawn.routes if net not in PORTS}
 
 
-@pytest.fixture(scope="module")
-def grid(drawn):
-    return Grid(drawn.placement)
+def test_no_metal2_pin(drawn):
+    assert layer_region(drawn, "Metal2.pin").is_empty()
 
 
-def test_routes_share_no_resource(drawn, grid):
-    router = Router(grid)
+def test_routes_share_no_resource(drawn):
+    router = Router(drawn.grid)
     for net, route in drawn.routes.items():
-        for resource in route.resources:
-            router.usage[resource].add(net)
-    assert router.conflicting(drawn.routes) == set()
+        router.occupy(net, {drawn.grid.resource_id[key] for key in route.resources})
+    assert router.clashes() == {}
 
 
-def test_conflicts_are_symmetric(drawn, grid):
-    sample = set()
-    for route in drawn.routes.values():
-        sample |= route.resources
-    sample |= set(grid.fixed)
-    shuffle = random.Random(1)
-    positions, slots = grid.positions, len(drawn.placement.slots)
-    for _ in range(200):
-        sample.add(("m1", shuffle.randrange(grid.tracks), shuffle.randrange(positions)))
-        sample.add(("m2", shuffle.randrange(grid.levels), shuffle.randrange(positions)))
-        sample.add(("via", shuffle.randrange(grid.levels), 2 * shuffle.randrange(positions // 2 + 1)))
-        sample.add(("poly", shuffle.randrange(slots), shuffle.randrange(grid.tracks)))
-    assert len(sample) > 500
-    for resource in sample:
-        for other in grid.conflicts(resource):
-            assert resource in grid.conflicts(other), (resource, other)
-
-
-def test_conflict_check_sees_a_shared_resource(drawn, grid):
-    router = Router(grid)
+def test_clash_check_sees_an_intruder(drawn):
+    router = Router(drawn.grid)
     for net, route in drawn.routes.items():
-        for resource in route.resources:
-            router.usage[resource].add(net)
-    net, route = next((net, route) for net, route in sorted(drawn.routes.items())
-                      if any(resource[0] == "m1" for resource in route.resources))
-    taken = sorted(resource for resource in route.resources if resource[0] == "m1")[0]
-    router.usage[taken].add("intruder")
-    assert taken in router.conflicting(drawn.routes)
+        router.occupy(net, {drawn.grid.resource_id[key] for key in route.resources})
+    net, route = sorted(drawn.routes.items())[0]
+    other = sorted(drawn.routes)[1]
+    taken = sorted(key for key in route.resources if key[0] == "m1")[0]
+    router.occupy(other, {drawn.grid.resource_id[key] for key in drawn.routes[other].resources}
+                      | {drawn.grid.resource_id[taken]})
+    assert set(router.clashes()) >= {net, other}
+
+
+def pending_rows():
+    text = (REPOSITORY / "signoff" / "pending").read_text()
+    return {line.split()[0]: line for line in text.splitlines() if line.strip() and not line.startswith("#")}
+
+
+def test_metal2_is_listed_with_the_nets_that_use_it(drawn):
+    nets = sorted(net for net, route in drawn.routes.items() if any(key[0] == "via" for key in route.resources))
+    row = pending_rows().get(f"plan:metal2:{drawn.cell.name}")
+    if nets:
+        assert row is not None, f"{drawn.cell.name} uses Metal2 for {nets} and has no pending row"
+        assert all(f" {net}" in row or f"{net}," in row for net in nets), row
+    else:
+        assert row is None, "a cell without Metal2 keeps a pending row for it"

@@ -301,8 +301,9 @@ def test_layer_not_in_map():
 
 # generators
 
-# the router's floats are unitless step costs, and every distance it uses comes from the template
-COST_MODULES = ("router.py",)
+# the router's and the placement search's floats are unitless costs, weights and probabilities, and every
+# distance they use comes from the template
+COST_MODULES = ("router.py", "search.py")
 
 
 def test_no_literal_dimension_in_generators():

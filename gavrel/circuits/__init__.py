@@ -116,7 +116,8 @@ def _check_family(module: ModuleType):
             raise ValueError(f"family {module.NAME}: storage net {net} is on no device")
 
 
-def load_sizes(path) -> SizeSet:
+def load_sizes(path, limits=None) -> SizeSet:
+    """Read a size set; limits gives each kind's least and greatest finger width in um, from the template."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -154,9 +155,19 @@ def load_sizes(path) -> SizeSet:
     if absent:
         raise ValueError(f"size set {path}: no size for {', '.join(absent)}")
 
+    kinds = {row[0]: row[1] for row in module.TOPOLOGY}
     sizes = {}
     for name in wanted:
         sizes[name] = _device_size(path, name, devices[name])
+        if limits is not None:
+            least, greatest = limits[kinds[name]]
+            width = sizes[name][0]
+            if round(width, 6) > round(greatest, 6):
+                raise ValueError(f"size set {path}: {name} width {width} um is wider than the {kinds[name]}MOS row "
+                                 f"allows ({greatest:.3f} um)")
+            if round(width, 6) < round(least, 6):
+                raise ValueError(f"size set {path}: {name} width {width} um is narrower than a contact takes "
+                                 f"({least:.3f} um)")
     return SizeSet(cell=cell, family=module, sizes=sizes)
 
 
@@ -182,8 +193,8 @@ def _device_size(path: Path, name: str, entry) -> tuple[float, int]:
     return float(width), fingers
 
 
-def build(path) -> Cell:
-    size_set = load_sizes(path)
+def build(path, limits=None) -> Cell:
+    size_set = load_sizes(path, limits)
     devices = []
     for name, kind, drain, gate, source in size_set.family.TOPOLOGY:
         width, fingers = size_set.sizes[name]

@@ -53,12 +53,12 @@ TOPOLOGY = (
 
 STORAGE = ("qint", "int2", "int3", "int1a", "int1b")
 
-# layout slots, nMOS and pMOS device of each; fingers add slots and the placer breaks the
-# diffusion where neighbours share no net
+# column pairs that the placement search starts from, nMOS and pMOS device of each; fingers add columns.
+# int1a and int1b each have their two drains in one column, so they need not cross.
 COLUMNS = (
     ("MNOUT", "MPOUT"),
-    ("MN4", "MP3"),
-    ("MN3", "MP4"),
+    ("MN3", "MP3"),
+    ("MN4", "MP4"),
     ("MN6", "MP5"),
     ("MN5", "MP6"),
     ("MNI2", "MPI2"),

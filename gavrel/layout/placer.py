@@ -1,9 +1,12 @@
+import tomllib
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from gavrel.layout.template import nm
 
 SUPPLIES = ("VDD", "VSS")
 ROWS = ("n", "p")
+GAP = "-"
 
 # a device of more fingers belongs to a drive strength beyond this library
 FINGERS = range(1, 9)
@@ -22,6 +25,7 @@ class Finger:
     right: str
     gate: str
     width: int
+    source: str
 
 
 @dataclass
@@ -52,11 +56,16 @@ class Placement:
     def x(self, position):
         return self.origin + position * self.template.half
 
+    def finger(self, row, slot):
+        if 0 <= slot < len(self.slots):
+            return self.slots[slot].row(row)
+        return None
+
     def sd_net(self, row, position):
         """Net of the diffusion at a source/drain position, or None where the row has none."""
         slot = position // 2
-        left = self.slots[slot - 1].row(row) if slot >= 1 else None
-        right = self.slots[slot].row(row) if slot < len(self.slots) else None
+        left = self.finger(row, slot - 1)
+        right = self.finger(row, slot)
         if left and right and left.right != right.left:
             raise PlacementError(f"{left.device} and {right.device} share a diffusion but not a net")
         if left:
@@ -74,111 +83,127 @@ class Placement:
         uses = self.nets.get(net, [])
         return any(use != ("sd", row, position) for use in uses)
 
-    def gate_nets(self, slot):
-        """(net, rows) of each gate contact wanted at a slot: one for a common gate, else one a row."""
-        n, p = self.slots[slot].n, self.slots[slot].p
-        if n and p and n.gate == p.gate:
-            return [(n.gate, "np")]
-        return [(finger.gate, row) for row, finger in (("n", n), ("p", p)) if finger]
-
-    def row_width(self, row, slot):
-        if 0 <= slot < len(self.slots):
-            finger = self.slots[slot].row(row)
-            if finger:
-                return finger.width
-        return 0
-
-    def contact_tracks(self, slot):
-        """Tracks on which a poly contact of this slot keeps clear of the diffusion around it."""
+    def row_span(self, row, width):
         template = self.template
-        n_top = template.n_outer + max(self.row_width("n", s) for s in (slot - 1, slot, slot + 1))
-        p_bottom = template.p_outer - max(self.row_width("p", s) for s in (slot - 1, slot, slot + 1))
-        return [index for index, y in enumerate(template.tracks)
-                if y - template.gate_clear >= n_top and y + template.gate_clear <= p_bottom]
+        if row == "n":
+            return template.n_outer, template.n_outer + width
+        return template.p_outer - width, template.p_outer
+
+    def activ(self):
+        """Activ box of every finger as (row, slot, (left, bottom, right, top)).
+
+        A finger reaches its neighbours' gates, and where it is wider it stops Gat.d short of the narrower gate.
+        """
+        template = self.template
+        gate_space = nm(template.rules["Gat.d"], template.grid)
+        boxes = []
+        for row in ROWS:
+            for slot in range(len(self.slots)):
+                finger = self.finger(row, slot)
+                if finger is None:
+                    continue
+                bottom, top = self.row_span(row, finger.width)
+                gate_x = self.gate_x(slot)
+                edges = []
+                for side in (-1, 1):
+                    neighbour = self.finger(row, slot + side)
+                    if neighbour is None:
+                        edges.append(gate_x + side * (template.half + template.sd_end))
+                    elif finger.width > neighbour.width:
+                        edges.append(gate_x + side * (template.pitch - template.gate_half - gate_space))
+                    else:
+                        edges.append(gate_x + side * (template.pitch - template.gate_half))
+                boxes.append((row, slot, (edges[0], bottom, edges[1], top)))
+        return boxes
+
+    def order(self):
+        """The row orders of this placement, as the committed order file holds them."""
+        rows = {}
+        for row in ROWS:
+            entries = []
+            for slot in self.slots:
+                finger = slot.row(row)
+                entries.append(GAP if finger is None else f"{finger.device}:{_side(finger)}")
+            while entries and entries[-1] == GAP:
+                entries.pop()
+            rows[row] = entries
+        return rows
 
 
-def _fingers(device, template, orientation):
-    """Fingers of a device left to right; orientation 0 puts the source on the left."""
-    width = nm(device.width, template.grid)
-    ends = (device.source, device.drain) if orientation == 0 else (device.drain, device.source)
-    fingers = []
-    for index in range(device.fingers):
-        left, right = ends if index % 2 == 0 else ends[::-1]
-        fingers.append(Finger(device.name, device.kind, index, left, right, device.gate, width))
-    return fingers
+def _side(finger):
+    return "s" if finger.left == finger.source else "d"
 
 
-def _check_width(device, template):
+def check_width(device, template):
     if device.fingers not in FINGERS:
         raise PlacementError(f"{device.name}: {device.fingers} fingers is outside the template's range "
                              f"{FINGERS.start} to {FINGERS.stop - 1}")
     width = nm(device.width, template.grid)
-    rules = template.rules
-    least = nm(rules["Cnt.a"] + 2 * rules["Cnt.c"], template.grid)
-    if width < least:
-        raise PlacementError(f"{device.name}: {device.width} um a finger is narrower than a contact takes ({least / 1000} um)")
-    if device.kind == "n":
-        greatest = template.n_top_limit() - template.n_outer
-    else:
-        greatest = template.p_outer - template.p_bottom_limit()
+    if width < template.least_width:
+        raise PlacementError(f"{device.name}: {device.width} um a finger is narrower than a contact takes "
+                             f"({template.least_width / 1000} um)")
+    greatest = template.greatest_width(device.kind)
     if width > greatest:
-        raise PlacementError(f"{device.name}: {device.width} um a finger is wider than the row allows ({greatest / 1000} um)")
+        raise PlacementError(f"{device.name}: {device.width} um a finger is wider than the {device.kind}MOS row "
+                             f"allows ({greatest / 1000} um)")
 
 
-def place(cell, template, columns=None):
-    """Expand the family's column order into slots, orient each device and break the diffusion where nets differ."""
-    columns = columns if columns is not None else cell.family.COLUMNS
+def parse_entry(entry):
+    """'MN1:s' is MN1 with its source on the left, 'MN1:d' with its drain there, '-' an empty gate column."""
+    if entry == GAP:
+        return None
+    if not isinstance(entry, str) or entry.count(":") != 1:
+        raise PlacementError(f"row entry {entry!r} is neither '-' nor DEVICE:s or DEVICE:d")
+    name, side = entry.split(":")
+    if side not in ("s", "d") or not name:
+        raise PlacementError(f"row entry {entry!r} is neither '-' nor DEVICE:s or DEVICE:d")
+    return name, side
+
+
+def place(cell, template, order):
+    """Lay the fingers of each row in the committed order, one gate column each, and check the shared diffusions."""
     devices = {device.name: device for device in cell.devices}
-    placed = []
-    entries = []
-    for entry in columns:
-        if len(entry) != 2:
-            raise PlacementError(f"column entry {entry!r} is not a pair of nMOS and pMOS device names")
-        pair = []
-        for row, name in zip(ROWS, entry):
-            if name is None:
-                pair.append(None)
+    for device in cell.devices:
+        check_width(device, template)
+    if set(order) != set(ROWS):
+        raise PlacementError(f"an order needs exactly the rows n and p, not {sorted(order)}")
+
+    rows = {}
+    counted = {name: 0 for name in devices}
+    for row in ROWS:
+        fingers = []
+        for entry in order[row]:
+            parsed = parse_entry(entry)
+            if parsed is None:
+                fingers.append(None)
                 continue
+            name, side = parsed
             if name not in devices:
-                raise PlacementError(f"column entry names {name}, which the cell lacks")
+                raise PlacementError(f"the order names {name}, which the cell lacks")
             device = devices[name]
             if device.kind != row:
                 raise PlacementError(f"{name} is a {device.kind}MOS device in the {row}MOS row")
-            if name in placed:
-                raise PlacementError(f"{name} stands twice in the column order")
-            _check_width(device, template)
-            placed.append(name)
-            pair.append(device)
-        entries.append(tuple(pair))
-    missing = [name for name in devices if name not in placed]
-    if missing:
-        raise PlacementError(f"the column order leaves out {', '.join(missing)}")
+            left, right = (device.source, device.drain) if side == "s" else (device.drain, device.source)
+            fingers.append(Finger(name, device.kind, counted[name], left, right, device.gate,
+                                        nm(device.width, template.grid), device.source))
+            counted[name] += 1
+        rows[row] = fingers
 
-    # slot skeleton: (device, finger index) for each row
-    skeleton = []
-    for n_device, p_device in entries:
-        count = max(n_device.fingers if n_device else 0, p_device.fingers if p_device else 0)
-        if count == 0:
-            skeleton.append((None, None))
-        for index in range(count):
-            skeleton.append(((n_device, index) if n_device and index < n_device.fingers else None,
-                             (p_device, index) if p_device and index < p_device.fingers else None))
+    wrong = [f"{name} ({count} of {devices[name].fingers})" for name, count in counted.items()
+             if count != devices[name].fingers]
+    if wrong:
+        raise PlacementError(f"the order places the wrong number of fingers of {', '.join(wrong)}")
 
-    orientation = _orient(skeleton, template)
-
-    slots = []
-    for n_item, p_item in skeleton:
-        fingers = []
-        for item in (n_item, p_item):
-            if item is None:
-                fingers.append(None)
-            else:
-                device, index = item
-                fingers.append(_fingers(device, template, orientation[device.name])[index])
-        slot = Slot(*fingers)
-        if slots and _mismatch(slots[-1], slot):
-            slots.append(Slot())
-        slots.append(slot)
+    length = max(len(rows["n"]), len(rows["p"]))
+    for row in ROWS:
+        rows[row] += [None] * (length - len(rows[row]))
+        for left, right in zip(rows[row], rows[row][1:]):
+            if left and right and left.right != right.left:
+                raise PlacementError(f"{left.device} and {right.device} share a diffusion but not a net "
+                                     f"({left.right} against {right.left})")
+    slots = [Slot(n, p) for n, p in zip(rows["n"], rows["p"])]
+    if not slots or any(slot.n is None and slot.p is None for slot in (slots[0], slots[-1])):
+        raise PlacementError("an order must start and end with a finger")
 
     placement = Placement(template=template, slots=slots, ports=tuple(cell.family.PORTS))
     placement.nets = _net_uses(placement)
@@ -190,57 +215,38 @@ def place(cell, template, columns=None):
     return placement
 
 
-def _mismatch(left, right):
-    return any(a and b and a.right != b.left for a, b in ((left.n, right.n), (left.p, right.p)))
+def order_path(sizes_path):
+    path = Path(sizes_path)
+    return path.with_name(f"{path.stem}.order.toml")
 
 
-def _orient(skeleton, template):
-    """Orientation of every device that needs the fewest diffusion breaks, found slot by slot."""
-    devices = []
-    for item in (entry for slot in skeleton for entry in slot if entry):
-        if item[0] not in devices:
-            devices.append(item[0])
+def load_order(path, cell_name):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise PlacementError(f"order {path}: cannot be read ({error.strerror}); `make place` writes it") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise PlacementError(f"order {path}: not valid TOML ({error})") from None
+    if set(data) != {"cell", "n", "p"}:
+        raise PlacementError(f"order {path}: needs exactly the keys cell, n and p")
+    if data["cell"] != cell_name:
+        raise PlacementError(f"order {path}: written for {data['cell']!r}, not {cell_name!r}")
+    for row in ROWS:
+        if not isinstance(data[row], list):
+            raise PlacementError(f"order {path}: row {row} is not a list")
+    return {row: list(data[row]) for row in ROWS}
 
-    def ends(item, orientation):
-        device, index = item
-        finger = _fingers(device, template, orientation)[index]
-        return finger.left, finger.right
 
-    # states: the orientations chosen so far, scored by breaks; ties keep the earlier choice
-    states = {(): 0}
-    order = []
-    for position, (n_item, p_item) in enumerate(skeleton):
-        for item in (n_item, p_item):
-            if item and item[1] == 0:
-                order.append(item[0])
-                grown = {}
-                for chosen, cost in states.items():
-                    for orientation in (0, 1):
-                        key = chosen + (orientation,)
-                        grown[key] = cost
-                states = grown
-        if position == 0:
-            continue
-        previous = skeleton[position - 1]
-        rescored = {}
-        for chosen, cost in states.items():
-            pick = dict(zip(order, chosen))
-            broken = False
-            for a, b in ((previous[0], n_item), (previous[1], p_item)):
-                if a and b and ends(a, pick[a[0]])[1] != ends(b, pick[b[0]])[0]:
-                    broken = True
-            rescored[chosen] = cost + (1 if broken else 0)
-        # keep the best state for each orientation of the devices still open
-        open_devices = {item[0] for item in (n_item, p_item) if item}
-        best = {}
-        for chosen, cost in rescored.items():
-            pick = dict(zip(order, chosen))
-            key = tuple(pick[device] for device in order if device in open_devices)
-            if key not in best or cost < best[key][1]:
-                best[key] = (chosen, cost)
-        states = {chosen: cost for chosen, cost in best.values()}
-    chosen = min(states.items(), key=lambda item: (item[1], item[0]))[0]
-    return {device.name: orientation for device, orientation in zip(order, chosen)}
+def write_order(path, cell_name, order, comment):
+    lines = [f"# {line}" if line else "#" for line in comment.splitlines()]
+    lines.append(f'cell = "{cell_name}"')
+    for row in ROWS:
+        entries = ", ".join(f'"{entry}"' for entry in order[row])
+        lines.append(f"{row} = [{entries}]")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def _net_uses(placement):

@@ -1,6 +1,6 @@
 # Gavrel
 
-Gavrel is a library of soft-error hardened latches and flip-flops for IHP SG13G2. A cell is described once, as a circuit family and a set of transistor sizes. From that description Gavrel writes the schematic, draws the layout with klayout.db from a table of the kit's design rules, and writes the LEF. The library is then judged by the machine's `signoff` command. The first cell, ga_hiper_lat_1, is drawn and passes signoff's DRC, abutment, LVS, extraction and LEF checks. The manual starts at doc/index.rst.
+Gavrel is a library of soft-error hardened latches and flip-flops for IHP SG13G2. A cell is described once, as a circuit family and a set of transistor sizes. From that description Gavrel writes the schematic, places the devices in a committed row order, routes them on a grid over the whole cell in Metal1 and GatPoly, draws the layout with klayout.db from a table of the kit's design rules, and writes the LEF. The library is then judged by the machine's `signoff` command, and its pins by OpenROAD's detailed router. The first cell, ga_hiper_lat_1, is drawn and passes signoff's DRC, abutment, LVS, extraction and LEF checks. The manual starts at doc/index.rst.
 
 ## Setting up
 
@@ -9,15 +9,16 @@ On a fresh machine, two commands are needed:
 | command | work |
 |---|---|
 | `make` | creates the venv, builds every drawn cell (schematic, layout and LEF into build/) and runs the sign-off (`signoff run signoff/gavrel.toml`) |
-| `make test` | unit tests (pytest), then the same build and `signoff run` |
+| `make test` | unit tests (pytest), then the same build, `signoff run` and `make access` |
 
-PDK_ROOT must point at the folder that holds ihp-sg13g2. The Makefile stops when it is not set.
+PDK_ROOT must point at the folder that holds ihp-sg13g2, and FLOW_HOME at OpenROAD-flow-scripts' flow folder, whose ihp-sg13g2 platform gives the Via1 landing of the access check and the technology LEF, tracks and routing layers of `make access`. The Makefile stops when PDK_ROOT is not set.
 
 ## Tools
 
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off (DRC, abutment, LVS, extraction, LEF, rebuilt views, originality and the specification's rows) |
+| OpenROAD | `make access`: global and detailed routing of a placed array of every cell among kit cells, from the LEF files |
 | KLayout | klayout.db from PyPI in the venv draws every layout. The kit's KLayout DRC deck is run by `signoff`. |
 | ngspice | the schematic function test now, the benches later |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
@@ -30,7 +31,9 @@ The Python packages are klayout, numpy, scipy, matplotlib and pytest. `make` ins
 
 | target | work |
 |---|---|
-| `make cells` | schematic, layout and LEF of every size set under cells/, into build/ |
+| `make place` | searches row orders for every size set and writes the chosen one beside it (cells/<cell>.order.toml), to be committed; a report target, never run by CI |
+| `make cells` | schematic, layout and LEF of every size set under cells/, placed in its committed order, into build/ |
+| `make access` | `make cells`, then the pin-access array through OpenROAD (`gavrel access`) |
 | `make views` | copies the rebuilt build/spice and build/lef over lib/, to be committed |
 | `make unit` | the unit tests only |
 | `make signoff` | `make cells`, then `signoff run signoff/gavrel.toml` |
@@ -38,7 +41,7 @@ The Python packages are klayout, numpy, scipy, matplotlib and pytest. `make` ins
 
 ## CI
 
-.ci/run installs what it uses into a fresh clone (python's venv module where it is missing, and the five packages) and runs `make test`. It prints the time of each stage (install, unit, cells, signoff) and their run counts (tests and ngspice runs, cells drawn and routing passes, sign-off checks), then signoff/pending. The run passes only when the unit tests pass and the sign-off ends in `SIGNOFF PASS` or `SIGNOFF OPEN`.
+.ci/run installs what it uses into a fresh clone (python's venv module where it is missing, and the five packages) and runs `make test`. It prints the time of each stage (install, unit, cells, signoff, access) and their run counts (tests and ngspice runs, cells drawn with their routing passes and route core-seconds, sign-off checks, instances routed by OpenROAD), then signoff/pending. The run passes only when the unit tests pass, the sign-off ends in `SIGNOFF PASS` or `SIGNOFF OPEN`, and OpenROAD reports no pin-access error and no violation.
 
 ## Repository
 
@@ -47,12 +50,12 @@ The Python packages are klayout, numpy, scipy, matplotlib and pytest. `make` ins
 | Makefile | the targets above |
 | pyproject.toml | package `gavrel` and its five dependencies |
 | .ci/run | the CI script |
-| gavrel/ | tech (rule table, layer map), circuits (families as data), spice (the ngspice runner), netlist (schematic writer), layout (template, placer, router, drawing, LEF), cli |
-| cells/ | the size sets, one TOML file a cell |
+| gavrel/ | tech (rule table, layer map), circuits (families as data), spice (the ngspice runner), netlist (schematic writer), layout (template, placer, placement search, router, drawing, LEF and pin access, OpenROAD array), cli |
+| cells/ | the size sets, one TOML file a cell, and beside each its committed row order (`<cell>.order.toml`, written by `make place`) |
 | lib/ | committed views: lib/spice (schematics) and lib/lef |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the library manual and the design review table |
-| tests/ | unit tests, and tests/cases for inputs that the project writes (tests/cases/review holds the schematic probes of the second review, run outside CI) |
+| tests/ | unit tests, and tests/cases for inputs that the project writes: hand-written placements of the router's tests (routing/), planted LEF files of the access array (access/), and the schematic probes of the second review, run outside CI (review/) |
 | build/ | everything built, never committed |
 
 Planned and not present yet: the benches, characterise and loop modules of gavrel/, the bench decks in benches/, Liberty and Verilog under lib/, the routed block in block/, the cell datasheets in doc/cells/, and tests/fixtures and tests/faults.
