@@ -234,15 +234,15 @@ Pins
    * - D
      - input
      - data
-     - track at y = 1.475, x = 9.455 to 10.765
+     - track at y = 1.71, x = 12.475 to 13.96
    * - GATE_N
      - input
      - clock, transparent while low
-     - track at y = 2.305, x = 8.69 to 10.765
+     - track at y = 1.71, x = 7.375 to 9.37
    * - Q
      - output
      - latch output
-     - track at y = 2.305, x = 0.275 to 1.585, with the output inverter's drain pads
+     - track at y = 2.43, x = 0.185 to 1.415, joined down the output drains to y = 0.99
    * - VDD
      - inout
      - power
@@ -512,10 +512,41 @@ sg13g2_inv_1 (0.74 um and 1.12 um).
 Size
 ~~~~
 
-The cell is 11.04 um by 3.78 um, which is 41.731 um2. It holds 26 devices in 20 slots, five of them empty where the
-diffusion is broken between neighbours that share no net. The figures were printed by ``make cells`` (the
-``gavrel cells`` command reports the size of each cell it draws) and by ``signoff run signoff/gavrel.toml``, whose
-figure ga_hiper_lat_1.area_um2 is 41.731.
+The cell is 14.40 um by 3.78 um, which is 54.432 um2. It holds 26 devices in 27 gate columns of the committed
+order, written by ``make place``. It is routed in Metal1 and GatPoly alone, with no Metal2 and no Via1. The figures
+were printed by ``make cells`` in the run of this revision (``ga_hiper_lat_1: 26 devices, 14.40 x 3.78 um =
+54.432 um2, Metal2 0.000 um2, 0 Via1, routed in 13 passes, route 1.9 core-s``) and by
+``signoff run signoff/gavrel.toml``, whose figure ga_hiper_lat_1.area_um2 is 54.432.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 12
+
+   * - layout
+     - width (um)
+     - area (um2)
+     - Metal2 (um2)
+     - Via1
+   * - ga_hiper_lat_1, whole-cell router
+     - 14.40
+     - 54.432
+     - 0
+     - 0
+   * - ga_hiper_lat_1, channel router (previous revision)
+     - 11.04
+     - 41.731
+     - 7.1
+     - 37
+   * - sg13g2_dlhq_1 (the kit's latch, 18 devices)
+     - 8.16
+     - 30.845
+     - 0
+     - 0
+
+The whole-cell layout is 30% wider than the channel layout, and it leaves every Metal2 track over the cell free
+for the block router. The stack nodes cp, cn, i1p and i1n lie in shared diffusion and have no metal, so they carry
+no label. Every other internal net is labelled on Metal1.text. In ``make access`` every signal pin is reached by OpenROAD's detailed router in every flip
+and at every offset of the Metal2 tracks.
 
 
 Sign-off status
