@@ -11,6 +11,8 @@ from decimal import Decimal, InvalidOperation
 from functools import cached_property
 from pathlib import Path
 
+from gavrel.layout.lef import lef_tokens
+
 PLATFORM = Path("platforms") / "ihp-sg13g2"
 TECH_LEF = PLATFORM / "lef" / "sg13g2_tech.lef"
 KIT_LEF = PLATFORM / "lef" / "sg13g2_stdcell.lef"
@@ -58,7 +60,6 @@ BBOX = re.compile(r"bbox = \( *-?[\d.]+, *-?[\d.]+ *\) - \( *-?[\d.]+, *-?[\d.]+
 ROUTED = "gavrel routed:"
 DONE = "gavrel access done"
 
-TOKEN = re.compile(r'"[^"]*"|;|[^\s;"]+')
 COMPONENT = re.compile(r"^- (\S+) (\S+) \+ (?:FIXED|PLACED) \( (-?\d+) (-?\d+) \) (N|S|FN|FS|W|E|FW|FE) ;$")
 
 
@@ -98,8 +99,7 @@ class Library:
 
 class _Tokens:
     def __init__(self, text, source):
-        body = "\n".join(re.sub(r"#.*", "", line) for line in text.splitlines())
-        self.items = TOKEN.findall(body)
+        self.items = lef_tokens(text)
         self.position = 0
         self.source = source
 

@@ -167,6 +167,11 @@ def write_lef(layout, cell, layers, ports, inputs, outputs, site="CoreSite", pie
 TOKEN = re.compile(r'"[^"]*"|#[^\n]*|;|[^\s;"]+')
 
 
+def lef_tokens(text):
+    """The words, quoted strings and semicolons of a LEF text, its comments dropped."""
+    return [token for token in TOKEN.findall(text) if not token.startswith("#")]
+
+
 def flow_via(tech_lef=None):
     """The first DEFAULT via with a Via1 cut in the flow platform's technology LEF."""
     if tech_lef is None:
@@ -178,7 +183,7 @@ def flow_via(tech_lef=None):
     if not path.is_file():
         raise LefError(f"technology LEF {path} is missing")
 
-    tokens = [token for token in TOKEN.findall(path.read_text()) if not token.startswith("#")]
+    tokens = lef_tokens(path.read_text())
     for index in range(len(tokens) - 2):
         if tokens[index].upper() == "VIA" and tokens[index + 2].upper() == "DEFAULT":
             name = tokens[index + 1]
