@@ -112,7 +112,7 @@ finger has a contact on a track. Columns stand at every source, drain and gate p
        outside the rows (y = 0.285 and 3.495)
      - Gat.a; Gat.d from the ties and the rows
    * - Metal2
-     - 0.20 um, vertical only, a Via1 at ten contact steps of cost
+     - 0.20 um, vertical only, a Via1 at the cost of a hundred contact steps
      - V1.a plus twice M2.c; a last resort
    * - signal pins
      - Metal1 only, with Metal1.pin and a Metal1.text label, on a run of track over five columns (1.18 um)
@@ -557,6 +557,7 @@ The last ``signoff run signoff/gavrel.toml`` ended with this verdict::
    SIGNOFF OPEN gavrel (not signed off): 8 passed; open: routed, logic, liberty, arcs, spec; not applicable: goals, faults
 
 The checks lock, drc, abutment, lvs, pex, lef, original and rebuilt pass for ga_hiper_lat_1. The library is not
-signed off. The open checks fail on items that are listed, with their reasons, on ``signoff/pending``. These are the
+signed off. In the same revision ``make access`` routed 448 instances (ga_hiper_lat_1 in four flips at seven
+offsets, among kit cells) with no violation and no pin-access error. The open checks fail on items that are listed, with their reasons, on ``signoff/pending``. These are the
 routed block, the Verilog model, the Liberty files and their arcs, and the specification's rows for benches and cells
 that do not exist yet.

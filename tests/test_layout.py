@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from gavrel.circuits import Cell, Device, build
+from gavrel.layout import generate
 from gavrel.layout.placer import (FINGERS, GAP, PlacementError, load_order, order_path, parse_entry, place,
                                   write_order)
 from gavrel.layout.router import Router
@@ -119,10 +120,16 @@ def sized(tmp_path, device, width):
 def test_finger_at_the_row_limit_is_drawn(tmp_path, template, device, kind):
     greatest = template.finger_limits()[kind][1]
     cell = build(sized(tmp_path, device, greatest), template.finger_limits())
-    placement = place(cell, template, load_order(order_path(SIZES), cell.name))
-    heights = [box[3] - box[1] for row, slot, box in placement.activ()
-               if placement.finger(row, slot).device == device]
-    assert heights == [round(greatest * 1000)]
+    generated = generate(cell, load_order(order_path(SIZES), cell.name))
+    placement = generated.placement
+    slot = next(index for index, entry in enumerate(placement.slots)
+                if entry.row(kind) is not None and entry.row(kind).device == device)
+    x = placement.gate_x(slot)
+    band = (0, template.well_edge) if kind == "n" else (template.well_edge, template.height)
+    gate = (layer_region(generated, "GatPoly.drawing") & layer_region(generated, "Activ.drawing")
+            & db.Region(db.Box(x - 1, band[0], x + 1, band[1]))).merged()
+    assert gate.count() == 1
+    assert gate.bbox().height() == round(greatest * 1000)
 
 
 @pytest.mark.parametrize("device, kind", [("MNOUT", "n"), ("MPOUT", "p")])
