@@ -61,14 +61,6 @@ class Template:
     def half(self):
         return self.pitch // 2
 
-    @property
-    def n_contact(self):
-        return self.tracks[0]
-
-    @property
-    def p_contact(self):
-        return self.tracks[-1]
-
     def greatest_width(self, kind):
         """Widest finger of a row: its inner diffusion edge keeps the wells' rules and clears every gate track."""
         return self.n_top - self.n_outer if kind == "n" else self.p_outer - self.p_bottom
