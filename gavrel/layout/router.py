@@ -264,17 +264,24 @@ class Grid:
             x = placement.x(position)
             for row in ROWS:
                 net = placement.sd_net(row, position)
-                if net is None or net in SUPPLIES or not placement.contacted(row, position):
+                if net is None or not placement.contacted(row, position):
+                    continue
+                fits = [track for track, y in enumerate(self.tracks)
+                        if self.contact_fits(_box(x, y, contact, contact), row)]
+                if not fits:
+                    raise RoutingError(f"the {net} diffusion at position {position} has room for no contact")
+                pads = {track: (("cpad", row, position, track),
+                                [("m1", _box(x, self.tracks[track], pad, half)),
+                                 ("cont", _box(x, self.tracks[track], contact, contact))]) for track in fits}
+                if net in SUPPLIES:
+                    # the drawing may lengthen a supply strap over these pads where no net comes near them
+                    for key, shapes in pads.values():
+                        self.resource(key, shapes)
                     continue
                 key = ("sd", row, position)
                 self.terminal(key, net)
-                for track, y in enumerate(self.tracks):
-                    if not self.contact_fits(_box(x, y, contact, contact), row):
-                        continue
-                    shapes = [("m1", _box(x, y, pad, half)), ("cont", _box(x, y, contact, contact))]
-                    self.edge(key, ("m1", position, track), CONTACT, [(("cpad", row, position, track), shapes)])
-                if not any(edge[0] == self.node_id[key] for edge in self.edges):
-                    raise RoutingError(f"the {net} diffusion at position {position} has room for no contact")
+                for track in fits:
+                    self.edge(key, ("m1", position, track), CONTACT, [pads[track]])
 
         poly_half = template.poly_pad // 2
         for column in range(self.columns):
