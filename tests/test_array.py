@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from gavrel import cli
 from gavrel.layout import array
 from gavrel.layout.array import AccessError
 
@@ -597,7 +598,7 @@ def test_openroad_exit_code_fails():
 
 def real_run(folder, tmp_path, capsys):
     start = time.monotonic()
-    code = array.main(["--lef", str(folder), "--out", str(tmp_path / "run")])
+    code = cli.main(["access", "--lef", str(folder), "--out", str(tmp_path / "run")])
     printed = capsys.readouterr().out
     print(f"{folder.name}: {time.monotonic() - start:.1f} s")
     return code, printed

@@ -1,10 +1,8 @@
-import argparse
 import math
 import os
 import re
 import shutil
 import subprocess
-import sys
 import time
 from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
@@ -133,6 +131,12 @@ class _Tokens:
             raise AccessError(f"{self.source}: {what} has {token!r} where a number belongs") from None
 
 
+def _close(tokens, name, what):
+    closing = tokens.next(what)
+    if closing != name:
+        raise AccessError(f"{tokens.source}: {what} closes with END {closing}")
+
+
 def _size(tokens, words, what):
     if len(words) != 3 or words[1] != "BY":
         raise AccessError(f"{tokens.source}: {what} has a garbled SIZE")
@@ -145,9 +149,7 @@ def _read_pin(tokens, name, macro):
     while True:
         token = tokens.next(what)
         if token == "END":
-            closing = tokens.next(what)
-            if closing != name:
-                raise AccessError(f"{tokens.source}: {what} closes with END {closing}")
+            _close(tokens, name, what)
             return Pin(name, direction, use)
         if token == "PORT":
             while tokens.next(what) != "END":
@@ -172,9 +174,7 @@ def _read_macro(tokens, name):
     while True:
         token = tokens.next(what)
         if token == "END":
-            closing = tokens.next(what)
-            if closing != name:
-                raise AccessError(f"{tokens.source}: {what} closes with END {closing}")
+            _close(tokens, name, what)
             return macro
         if token == "SIZE":
             macro.width, macro.height = _size(tokens, tokens.statement(what), what)
@@ -755,15 +755,3 @@ def add_arguments(parser):
     parser.add_argument("--lef", default="build/lef", help="folder of the Gavrel LEF files (default: build/lef)")
     parser.add_argument("--out", default="build/access", help="run folder (default: build/access)")
     parser.set_defaults(run=access)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="gavrel access",
-                                     description="route every Gavrel cell, in every flip, among kit cells with OpenROAD")
-    add_arguments(parser)
-    arguments = parser.parse_args(argv)
-    return arguments.run(arguments)
-
-
-if __name__ == "__main__":
-    sys.exit(main())
