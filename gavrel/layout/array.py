@@ -9,10 +9,8 @@ from decimal import Decimal, InvalidOperation
 from functools import cached_property
 from pathlib import Path
 
-from gavrel.layout.lef import lef_tokens
+from gavrel.layout.lef import PLATFORM, TECH_LEF, lef_tokens
 
-PLATFORM = Path("platforms") / "ihp-sg13g2"
-TECH_LEF = PLATFORM / "lef" / "sg13g2_tech.lef"
 KIT_LEF = PLATFORM / "lef" / "sg13g2_stdcell.lef"
 TRACKS = PLATFORM / "make_tracks.tcl"
 FASTROUTE = PLATFORM / "fastroute.tcl"

@@ -16,7 +16,8 @@ PIN_ACCESS = 2
 
 PIN_LAYERS = (("Metal1", "Metal1.pin"),)
 
-TECH_LEF = Path("platforms") / "ihp-sg13g2" / "lef" / "sg13g2_tech.lef"
+PLATFORM = Path("platforms") / "ihp-sg13g2"
+TECH_LEF = PLATFORM / "lef" / "sg13g2_tech.lef"
 
 
 class LefError(Exception):
