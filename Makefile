@@ -13,7 +13,7 @@ export PDK = ihp-sg13g2
 STAGE = start=$$(date +%s); $(1); status=$$?; \
 	echo "== stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv place cells access views signoff unit test clean
+.PHONY: all venv place ratios cells access views signoff unit test clean
 
 all: signoff
 
@@ -29,6 +29,10 @@ $(VENV)/ready: pyproject.toml
 place: venv
 	@$(call STAGE,$(PY) -m gavrel place --workers $$(nproc),place)
 
+# write check and dominance of every size set's schematic at 45 process, supply and temperature points
+ratios: venv
+	@$(call STAGE,$(PY) -m gavrel ratios --workers $$(nproc) --report doc/ratios.rst,ratios)
+
 # schematic, layout and LEF of every size set in its committed order, into build/
 cells: venv
 	@$(call STAGE,$(PY) -m gavrel cells,cells)
@@ -37,10 +41,11 @@ cells: venv
 access: cells
 	@$(call STAGE,$(PY) -m gavrel access,access)
 
-# copy the rebuilt schematics and abstracts over the committed ones
+# copy the rebuilt schematics, abstracts and manual tables over the committed ones
 views: cells
 	cp build/spice/*.spice lib/spice/
 	cp build/lef/*.lef lib/lef/
+	mkdir -p doc/tables && cp build/doc/*.rst doc/tables/
 
 signoff: cells
 	@$(call STAGE,signoff run signoff/gavrel.toml,signoff)

@@ -23,8 +23,10 @@ and its findings are added here.
      - No net inside a cell may open more than one write path. Every transfer gate's nMOS has its own clock inverter
        (four in DICE, two in HiPeR), its pMOS takes the clock pin directly, and the hit benches hold D opposite to
        the stored value.
-     - The HiPeR family has the two clock inverters ckb_a and ckb_b, one for each write path, and
-       tests/test_circuits.py checks every device's terminals. Not built yet: ga_dice_lat_1 and the hit benches.
+     - The HiPeR and HiPeR-CG families have the clock inverters ckb_a and ckb_b, and the DICE family ckb_1 to
+       ckb_4, one for each write path. tests/test_circuits.py checks every device's terminals and that no internal
+       net of the three latches gates the transfer gates of more than one storage net, and it plants a shared clock
+       to show that the check sees one. Not built yet: the hit benches.
    * - DR-2
      - The planted "MP3 stronger than MN3" fault leaves Q held as long as the correct latch does, so no
        upset count can catch it.
@@ -71,7 +73,10 @@ and its findings are added here.
      - medium
      - The dominance DC runs at tt, ss, ff, sf and fs, at 1.08, 1.2 and 1.32 V and at -40, 25 and 125 C, as the
        project's own check.
-     - Not built yet: the dominance bench.
+     - ``make ratios`` runs the dominance bench (gavrel/benches/dominance.py) on the schematics at all 45 points and
+       writes doc/ratios.rst. In its run of 2026-12-20 int1a reached 29.6% of vdd at worst (sf, 1.08 V, 125 C) in
+       both HiPeR latches. Its figure matches a deck of MP3 and MN3 alone (tests/test_benches.py). Not built yet:
+       the bench that gates CI (pending row plan:bench:dominance).
    * - DR-9
      - The loop proof, its planted fault and the flip-flop's hits (about 440 runs a corner) had no cost in the
        budget.
@@ -126,7 +131,11 @@ rules below are carried on signoff/pending until the part they govern is built.
      - The write check runs both values on every write path at the dominance corners, and CI fails when a committed
        size set breaks it or dominance, except in fault builds. HiPeR-CG's sizes must pass it before they are
        committed.
-     - Not built yet: the write bench (pending rows plan:bench:write and plan:sizes:hipercg_write). Probe:
+     - ``make ratios`` runs the write check (gavrel/benches/write.py) on every size set's schematic at the 45
+       points and writes doc/ratios.rst. At the paper's sizes it found the same 14 of 90 HiPeR-CG values unwritten.
+       ga_hipercg_lat_1 has TG2 widened to W/L 2 and 6, and in the run of 2026-12-20 all 90 values of each of the
+       three latches were written, the slowest in 554 ps. Its settle time matches an RC node against the hand value
+       (tests/test_benches.py). Not built yet: the bench that gates CI (pending row plan:bench:write). Probe:
        write_fight.sp.
    * - SR-2
      - A hold time found by bisection on Q can sit where Q is right but qint floats (int2 = 0, int3 = 1, qint
@@ -365,3 +374,55 @@ Building the grid router showed four more things, each fixed in the generator:
        is improved by single moves judged on the routed result, and its breaks are narrowed again while it still
        routes.
      - ``make place``; the committed order of ga_hiper_lat_1; tests/test_search.py.
+
+
+Drawing HiPeR-CG and DICE
+-------------------------
+
+The HiPeR-CG and DICE latches were drawn on the whole-cell generator with sizes checked by the write check and
+dominance of ``make ratios``. The architecture is unchanged. Four things were found and are kept here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - HD-1
+     - Two placement searches of the DICE latch with the clock inverters at the widths of sg13g2_inv_1, started
+       from orders that put the loop's columns beside the transfer gates, routed none of their 14 candidates. An
+       order that set each node's pull-up and pull-down beside its transfer gate shared every diffusion, but then
+       every source and drain joins the two rows and walls off the tracks, and it did not route in 400 passes, nor
+       with empty columns added inside its blocks.
+     - high
+     - The family's column order puts the loop in the middle, each column gated by one node, so no node joins the
+       rows inside it, with the transfer gates on either side. The clock inverters take the loop's sizes (W/L 1 and
+       2), since each drives one gate and their narrow diffusions leave gate contacts room between the rows. That
+       order routed on 36 columns with 8 Via1.
+     - ``make place``; the committed order of ga_dice_lat_1 and signoff's drawn checks in CI; the write check of
+       ``make ratios`` on the new sizes (all 90 values, slowest 527 ps).
+   * - HD-2
+     - The search reached no order of the DICE latch in Metal1 and GatPoly alone. Its best has 2 Via1 on 45
+       columns, a Metal2 strap on ckb_4.
+     - medium
+     - None yet. The strap is listed on signoff/pending (plan:metal2:ga_dice_lat_1).
+     - tests/test_layout.py holds every cell's Metal2 nets to its pending row.
+   * - HD-3
+     - The narrowing step removed one empty column at a time from the first run of the order and spent its twelve
+       tries there, so it never reached the other runs.
+     - low
+     - Each run of empty columns is narrowed left to right until it no longer routes with as few Via1, then the
+       next, up to forty tries.
+     - tests/test_search.py (planted routing that accepts given widths of each run, a refusal that keeps more Via1,
+       the limit on tries).
+   * - HD-4
+     - Routing success is brittle. Of the 0-Via1 order of ga_hipercg_lat_1 on 41 columns, every order one empty
+       column narrower failed in 120 passes and routed in 400 only with 2 to 10 Via1. The two new cells take 94 and
+       70 passes (20.0 and 15.7 core-seconds), over the budget's 10 a latch.
+     - medium
+     - None yet. The cells keep their wider orders, and the route time is listed on signoff/pending
+       (plan:budget:cell_route).
+     - The cells stage of CI prints each cell's passes and route core-seconds.

@@ -220,290 +220,7 @@ latches on the rising edge of GATE_N and holds while GATE_N is high. GATE_N is t
 clock inverter (``ckb_a`` for TG1 and ``ckb_b`` for TG2), so that a hit on one clock net cannot open both paths. GATE_N
 drives the pMOS side of both transfer gates directly and reaches only gates inside the cell.
 
-Pins
-~~~~
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 12 36 40
-
-   * - pin
-     - direction
-     - function
-     - Metal1 pin shape
-   * - D
-     - input
-     - data
-     - track at y = 1.71, x = 12.475 to 13.96
-   * - GATE_N
-     - input
-     - clock, transparent while low
-     - track at y = 1.71, x = 7.375 to 9.37
-   * - Q
-     - output
-     - latch output
-     - track at y = 2.43, x = 0.185 to 1.415, joined down the output drains to y = 0.99
-   * - VDD
-     - inout
-     - power
-     - upper rail
-   * - VSS
-     - inout
-     - ground
-     - lower rail
-
-Devices
-~~~~~~~
-
-Widths are in um. The total width is the width per finger times the fingers.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 10 6 9 9 9 9 8 9 31
-
-   * - device
-     - type
-     - drain
-     - gate
-     - source
-     - width per finger
-     - fingers
-     - total width
-     - role
-   * - MNIN
-     - n
-     - dn
-     - D
-     - VSS
-     - 0.74
-     - 1
-     - 0.74
-     - input inverter
-   * - MPIN
-     - p
-     - dn
-     - D
-     - VDD
-     - 1.12
-     - 1
-     - 1.12
-     - input inverter
-   * - MNCA
-     - n
-     - ckb_a
-     - GATE_N
-     - VSS
-     - 0.74
-     - 1
-     - 0.74
-     - clock inverter A, for TG1
-   * - MPCA
-     - p
-     - ckb_a
-     - GATE_N
-     - VDD
-     - 1.12
-     - 1
-     - 1.12
-     - clock inverter A, for TG1
-   * - MNCB
-     - n
-     - ckb_b
-     - GATE_N
-     - VSS
-     - 0.74
-     - 1
-     - 0.74
-     - clock inverter B, for TG2
-   * - MPCB
-     - p
-     - ckb_b
-     - GATE_N
-     - VDD
-     - 1.12
-     - 1
-     - 1.12
-     - clock inverter B, for TG2
-   * - MN1
-     - n
-     - dn
-     - ckb_a
-     - qint
-     - 0.30
-     - 2
-     - 0.60
-     - TG1, writes the storage node qint
-   * - MP1
-     - p
-     - dn
-     - GATE_N
-     - qint
-     - 0.60
-     - 2
-     - 1.20
-     - TG1, writes the storage node qint
-   * - MN2
-     - n
-     - dn
-     - ckb_b
-     - int2
-     - 0.30
-     - 1
-     - 0.30
-     - TG2, writes the second loop
-   * - MP2
-     - p
-     - dn
-     - GATE_N
-     - int2
-     - 0.60
-     - 1
-     - 0.60
-     - TG2, writes the second loop
-   * - MPI2
-     - p
-     - int3
-     - int2
-     - VDD
-     - 0.60
-     - 1
-     - 0.60
-     - I2
-   * - MNI2
-     - n
-     - int3
-     - int2
-     - VSS
-     - 0.30
-     - 1
-     - 0.30
-     - I2
-   * - MPI1
-     - p
-     - i1p
-     - int3
-     - VDD
-     - 0.60
-     - 1
-     - 0.60
-     - I1 pull-up
-   * - MP7
-     - p
-     - int2
-     - ckb_b
-     - i1p
-     - 0.60
-     - 1
-     - 0.60
-     - I1 pull-up, on while latching
-   * - MNI1
-     - n
-     - int2
-     - int3
-     - i1n
-     - 0.30
-     - 1
-     - 0.30
-     - I1 pull-down
-   * - MN7
-     - n
-     - i1n
-     - GATE_N
-     - VSS
-     - 0.30
-     - 1
-     - 0.30
-     - I1 pull-down, on while latching
-   * - MP3
-     - p
-     - int1a
-     - int2
-     - VDD
-     - 0.30
-     - 1
-     - 0.30
-     - drives int1a, must be dominated by MN3
-   * - MN3
-     - n
-     - int1a
-     - qint
-     - VSS
-     - 0.30
-     - 1
-     - 0.30
-     - drives int1a, must dominate MP3
-   * - MP4
-     - p
-     - int1b
-     - qint
-     - VDD
-     - 0.60
-     - 2
-     - 1.20
-     - drives int1b, must dominate MN4
-   * - MN4
-     - n
-     - int1b
-     - int2
-     - VSS
-     - 0.30
-     - 1
-     - 0.30
-     - drives int1b, must be dominated by MP4
-   * - MP5
-     - p
-     - cp
-     - int1a
-     - VDD
-     - 0.60
-     - 1
-     - 0.60
-     - C-element pull-up
-   * - MP6
-     - p
-     - qint
-     - int3
-     - cp
-     - 0.60
-     - 1
-     - 0.60
-     - C-element pull-up
-   * - MN5
-     - n
-     - qint
-     - int3
-     - cn
-     - 0.30
-     - 1
-     - 0.30
-     - C-element pull-down
-   * - MN6
-     - n
-     - cn
-     - int1b
-     - VSS
-     - 0.30
-     - 1
-     - 0.30
-     - C-element pull-down
-   * - MNOUT
-     - n
-     - Q
-     - qint
-     - VSS
-     - 0.74
-     - 1
-     - 0.74
-     - output inverter
-   * - MPOUT
-     - p
-     - Q
-     - qint
-     - VDD
-     - 1.12
-     - 1
-     - 1.12
-     - output inverter
+.. include:: tables/ga_hiper_lat_1.rst
 
 The core sizes are the aspect ratios of the HiPeR paper, Section 3, at 0.30 um per unit of W/L, which is the least
 Activ width that takes a contact. The 1.20 um devices are two fingers of 0.60 um. The four inverters have the widths of
@@ -549,6 +266,137 @@ no label. Every other internal net is labelled on Metal1.text. In ``make access`
 and at every offset of the Metal2 tracks.
 
 
+ga_hipercg_lat_1
+----------------
+
+ga_hipercg_lat_1 is the HiPeR-CG latch of the HiPeR paper, Section 5, with the pins and phases of ga_hiper_lat_1.
+It differs from the HiPeR latch in three places. MP7 and MN7, gated by int1a and int1b, make I1 a C-element of
+int3, int1a and int1b, so int2 is driven and no longer follows a hit on int3. MP8 and MN8, gated by qint, make I2 a
+C-element of int2 and qint, so int3 no longer follows a hit on int2. MN10, gated by GATE_N, cuts the pull-down of the
+output C-element while the latch is transparent, so TG1 does not fight it. qint is then never left floating while
+the latch holds.
+
+.. include:: tables/ga_hipercg_lat_1.rst
+
+The core sizes are the aspect ratios of the HiPeR paper, Section 6, at 0.30 um per unit of W/L, except for TG2. While
+the latch is transparent, TG2 writes int2 against I1's C-element, which is not clocked off as in the HiPeR latch, and
+the fight ends only when int1a or int1b follows. At the paper's sizes the write check left 14 of its 90 values
+unwritten, all at 25 C or below, as the second review found. MN2 is therefore two fingers of 0.30 um and MP2 two of
+0.90 um (W/L 2 and 6).
+
+Size
+~~~~
+
+The cell is 21.60 um by 3.78 um, which is 81.648 um2. It holds 29 devices in 41 gate columns of the committed order,
+written by ``make place``, and is routed in Metal1 and GatPoly alone, with no Metal2 and no Via1. ``make cells``
+printed ``ga_hipercg_lat_1: 29 devices, 21.60 x 3.78 um = 81.648 um2, Metal2 0.000 um2, 0 Via1, routed in 94
+passes, route 20.0 core-s`` in the run of this revision, and signoff's figure ga_hipercg_lat_1.area_um2 is 81.648.
+
+The cell is half as wide again as ga_hiper_lat_1. Its extra connections (int1a and int1b to I1, qint to I2, GATE_N
+to MN10) crowd the same eight tracks. The family's own column order routed on 38 columns with 6 Via1, the search's
+single moves reached 0 Via1 on 42 columns, and of the narrower orders tried none routed in 120 passes. With 400
+passes each of them routed, but with 2 to 10 Via1. The route takes twice the budget's 10 core-seconds a latch, which
+is listed on signoff/pending.
+
+ga_dice_lat_1
+-------------
+
+ga_dice_lat_1 is the DICE latch, the HiPeR paper's reference [10], with the pins and phases of the other two. Four
+nodes n1 to n4 form its loop. Node ni is pulled up by a pMOS gated by n(i-1) and pulled down by an nMOS gated by
+n(i+1), counting modulo 4, so n1 = n3 and n2 = n4 = not n1 in a stable state, and a hit on one node is restored by the
+other three. The input inverter gives ``dn`` and a second inverter ``dp``. Each node has its own transfer gate, from
+``dn`` to n1 and n3 and from ``dp`` to n2 and n4, and each transfer gate's nMOS has its own clock inverter (``ckb_1``
+to ``ckb_4``), so that a hit on one clock net writes one node only. The output inverter takes n1, so Q = D.
+
+.. include:: tables/ga_dice_lat_1.rst
+
+The loop has the aspect ratios of the HiPeR paper's I1 and I2 (nMOS 1, pMOS 2) at 0.30 um a unit. The transfer gates
+are nMOS 0.60 um and pMOS 0.90 um. The clock inverters, each of which drives one gate, have the loop's sizes, so that
+their narrow diffusions leave gate contacts room between the rows. The input, second and output inverters have the
+widths of sg13g2_inv_1.
+
+Size
+~~~~
+
+The cell is 23.52 um by 3.78 um, which is 88.906 um2. It holds 30 devices in 45 gate columns of the committed order,
+written by ``make place``. ``make cells`` printed ``ga_dice_lat_1: 30 devices, 23.52 x 3.78 um = 88.906 um2,
+Metal2 0.648 um2, 2 Via1, routed in 70 passes, route 15.7 core-s`` in the run of this revision, and signoff's figure
+ga_dice_lat_1.area_um2 is 88.906.
+
+One net, ckb_4, runs a full-height Metal2 strap with a Via1 at each end, which takes one of the block router's
+vertical Metal2 tracks over the cell. The loop stands in the middle of the cell on four columns, each gated by one
+node, and its transfer gates stand on either side. In that order no node joins the two rows inside the loop, while
+all four nodes, GATE_N and ``dn`` cross its middle. The family's order routed on 36 columns with 8 Via1, single
+moves brought it to 2 Via1 on 45 columns, and no order was found in Metal1 and GatPoly alone. An order that set
+each node's pull-up and pull-down beside its transfer gate joined the rows at every source and drain and did not
+route at all. The Metal2 and the route time, 15.7 core-seconds against the budget's 10, are listed on
+signoff/pending.
+
+
+Write and dominance
+-------------------
+
+Two measured constraints bind every size set. The input must write both values through every transfer gate within
+one transparent phase of 1 ns, and in the HiPeR latches MN3 must dominate MP3 and MP4 must dominate MN4. Both run on
+the schematics at the tt, ss, ff, sf and fs model corners, at 1.08, 1.2 and 1.32 V and at -40, 25 and 125 C, in
+``make ratios``, which writes doc/ratios.rst. A value is written when each written net is within 10% of vdd of its
+new level as GATE_N rises, and Q and every storage net hold the new state 2 ns later. Dominance holds qint at 1 and
+forces int2 to 0, where int1a must stay below 30% of vdd (int1_share of the specification), and the opposite for
+int1b, which must stay above 70%. DICE has no ratioed pair.
+
+.. include:: ratios.rst
+
+These runs are a report target and gate nothing yet. The benches that gate CI come with the Release 1 proof.
+
+
+Library
+-------
+
+Every drawn cell against the kit's latch. The figures of the Gavrel cells are from ``make cells`` and
+``signoff run signoff/gavrel.toml`` in the run of this revision, and those of sg13g2_dlhq_1 from the kit's LEF and
+netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 12 14 14 14 12
+
+   * - cell
+     - devices
+     - width (um)
+     - area (um2)
+     - area to sg13g2_dlhq_1
+     - Metal2 (um2)
+     - Via1
+   * - ga_hiper_lat_1
+     - 26
+     - 14.40
+     - 54.432
+     - 1.76
+     - 0
+     - 0
+   * - ga_hipercg_lat_1
+     - 29
+     - 21.60
+     - 81.648
+     - 2.65
+     - 0
+     - 0
+   * - ga_dice_lat_1
+     - 30
+     - 23.52
+     - 88.906
+     - 2.88
+     - 0.648
+     - 2
+   * - sg13g2_dlhq_1
+     - 18
+     - 8.16
+     - 30.845
+     - 1
+     - 0
+     - 0
+
+
 Sign-off status
 ---------------
 
@@ -556,8 +404,8 @@ The last ``signoff run signoff/gavrel.toml`` ended with this verdict::
 
    SIGNOFF OPEN gavrel (not signed off): 8 passed; open: routed, logic, liberty, arcs, spec; not applicable: goals, faults
 
-The checks lock, drc, abutment, lvs, pex, lef, original and rebuilt pass for ga_hiper_lat_1. The library is not
-signed off. In the same revision ``make access`` routed 448 instances (ga_hiper_lat_1 in four flips at seven
-offsets, among kit cells) with no violation and no pin-access error. The open checks fail on items that are listed, with their reasons, on ``signoff/pending``. These are the
-routed block, the Verilog model, the Liberty files and their arcs, and the specification's rows for benches and cells
-that do not exist yet.
+The checks lock, drc, abutment, lvs, pex, lef, original and rebuilt pass for all three cells. The library is not
+signed off. In the same revision ``make access`` routed 1584 instances (each cell in four flips at seven offsets,
+among kit cells) with no violation and no pin-access error. The open checks fail on items that are listed, with
+their reasons, on ``signoff/pending``. These are the routed block, the Verilog models, the Liberty files and their
+arcs, and the specification's rows for benches that do not exist yet.

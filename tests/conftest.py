@@ -9,7 +9,8 @@ from gavrel.layout.template import build_template
 from gavrel.spice import runner
 from gavrel.tech import load_layers, load_rules
 
-SIZES = Path(__file__).resolve().parent.parent / "cells" / "ga_hiper_lat_1.toml"
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+SIZE_SETS = sorted(path for path in CELLS.glob("*.toml") if not path.name.endswith(".order.toml"))
 
 
 def pytest_terminal_summary(terminalreporter):
@@ -31,8 +32,8 @@ def template(rules):
     return build_template(rules)
 
 
-@pytest.fixture(scope="session")
-def drawn(template):
-    """ga_hiper_lat_1 placed in its committed order, routed and drawn once for every test that needs it."""
-    cell = build(SIZES, template.finger_limits())
-    return generate(cell, load_order(order_path(SIZES), cell.name))
+@pytest.fixture(scope="session", params=SIZE_SETS, ids=lambda path: path.stem)
+def drawn(request, template):
+    """Each committed cell placed in its committed order, routed and drawn once for every test that needs it."""
+    cell = build(request.param, template.finger_limits())
+    return generate(cell, load_order(order_path(request.param), cell.name))

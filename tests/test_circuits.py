@@ -278,3 +278,147 @@ def test_ground_layer_imports_no_other_module(package):
     for source in sources:
         for name in gavrel_imports(source):
             assert name.startswith(f"gavrel.{package}"), f"{source.name} imports {name}"
+
+
+# the HiPeR-CG latch: the HiPeR latch with the changes of the HiPeR paper, Section 5
+
+HIPERCG_SIZES = REPOSITORY / "cells" / "ga_hipercg_lat_1.toml"
+HIPERCG_CHANGES = {
+    "MPI2": ("p", "i2p", "int2", "VDD"),
+    "MP8": ("p", "int3", "qint", "i2p"),
+    "MN8": ("n", "int3", "qint", "i2n"),
+    "MNI2": ("n", "i2n", "int2", "VSS"),
+    "MP7": ("p", "int2", "int1a", "i1p"),
+    "MN7": ("n", "i1n", "int1b", "VSS"),
+    "MN6": ("n", "cn", "int1b", "cm"),
+    "MN10": ("n", "cm", "GATE_N", "VSS"),
+}
+HIPERCG_EXPECTED = EXPECTED | HIPERCG_CHANGES
+
+
+def test_hipercg_terminals_as_table():
+    cell = build(HIPERCG_SIZES)
+    assert cell.family is family("hipercg")
+    assert {device.name for device in cell.devices} == set(HIPERCG_EXPECTED)
+    assert len(cell.devices) == 29
+    for device in cell.devices:
+        kind, drain, gate, source = HIPERCG_EXPECTED[device.name]
+        assert (device.kind, device.drain, device.gate, device.source) == (kind, drain, gate, source), device.name
+        assert device.bulk == ("VSS" if kind == "n" else "VDD")
+
+
+def test_hipercg_nets():
+    cell = build(HIPERCG_SIZES)
+    assert set(cell.nets()) == {
+        "Q", "D", "GATE_N", "VDD", "VSS",
+        "dn", "ckb_a", "ckb_b", "qint", "int1a", "int1b", "int2", "int3",
+        "i1p", "i1n", "i2p", "i2n", "cp", "cn", "cm",
+    }
+
+
+def test_hipercg_sizes():
+    cell = build(HIPERCG_SIZES)
+    # TG2 is wider than the paper's so that it writes int2 against I1's C-element at every write-check point
+    assert math.isclose(cell.device("MN2").total_width, 2 * UNIT)
+    assert math.isclose(cell.device("MP2").total_width, 6 * UNIT)
+    for ratio, names in RATIOS.items():
+        for name in names:
+            if name not in ("MN2", "MP2"):
+                assert math.isclose(cell.device(name).total_width, UNIT * ratio), name
+    for name in ("MN8", "MN10"):
+        assert math.isclose(cell.device(name).total_width, UNIT), name
+    assert math.isclose(cell.device("MP8").total_width, 2 * UNIT)
+
+
+# the DICE latch: node ni pulled up by n(i-1) and down by n(i+1), counting modulo 4
+
+DICE_SIZES = REPOSITORY / "cells" / "ga_dice_lat_1.toml"
+DICE_RING = {
+    "MNIN": ("n", "dn", "D", "VSS"),
+    "MPIN": ("p", "dn", "D", "VDD"),
+    "MNDP": ("n", "dp", "dn", "VSS"),
+    "MPDP": ("p", "dp", "dn", "VDD"),
+    "MNOUT": ("n", "Q", "n1", "VSS"),
+    "MPOUT": ("p", "Q", "n1", "VDD"),
+}
+
+
+def dice_expected():
+    expected = dict(DICE_RING)
+    for i in range(1, 5):
+        before, after = (i - 2) % 4 + 1, i % 4 + 1
+        data = "dn" if i % 2 else "dp"
+        expected[f"MNC{i}"] = ("n", f"ckb_{i}", "GATE_N", "VSS")
+        expected[f"MPC{i}"] = ("p", f"ckb_{i}", "GATE_N", "VDD")
+        expected[f"MNT{i}"] = ("n", data, f"ckb_{i}", f"n{i}")
+        expected[f"MPT{i}"] = ("p", data, "GATE_N", f"n{i}")
+        expected[f"MPL{i}"] = ("p", f"n{i}", f"n{before}", "VDD")
+        expected[f"MNL{i}"] = ("n", f"n{i}", f"n{after}", "VSS")
+    return expected
+
+
+def test_dice_terminals_as_table():
+    cell = build(DICE_SIZES)
+    expected = dice_expected()
+    assert expected["MPL1"][2] == "n4" and expected["MNL4"][2] == "n1"
+    assert {device.name for device in cell.devices} == set(expected)
+    assert len(cell.devices) == 30
+    for device in cell.devices:
+        kind, drain, gate, source = expected[device.name]
+        assert (device.kind, device.drain, device.gate, device.source) == (kind, drain, gate, source), device.name
+
+
+def transfer_gates(cell):
+    """Devices that join the input to a storage net."""
+    storage = set(cell.family.STORAGE)
+    return [device for device in cell.devices
+            if {device.drain, device.source} & storage and {device.drain, device.source} & {"dn", "dp"}]
+
+
+@pytest.mark.parametrize("sizes", [SIZES, HIPERCG_SIZES, DICE_SIZES], ids=lambda path: path.stem)
+def test_no_internal_net_opens_two_write_paths(sizes):
+    cell = build(sizes)
+    gates = transfer_gates(cell)
+    written = {device.source for device in gates}
+    assert written == set(cell.family.WRITTEN)
+    for net in set(cell.nets()) - set(cell.family.PORTS):
+        paths = {device.source for device in gates if device.gate == net}
+        assert len(paths) <= 1, f"{net} gates the transfer gates of {sorted(paths)}"
+
+
+def test_write_path_check_sees_a_shared_clock(tmp_path):
+    # one clock inverter on the nMOS of both TGs, as in the plan before the review
+    cell = build(DICE_SIZES)
+    shared = [device if device.name != "MNT2" else Device("MNT2", "n", "dp", "ckb_1", "n2", 0.6, 1)
+              for device in cell.devices]
+    gates = transfer_gates(type(cell)(cell.name, cell.family, shared))
+    assert {device.source for device in gates if device.gate == "ckb_1"} == {"n1", "n2"}
+
+
+def test_dice_stable_states():
+    dice = family("dice")
+    for q in (0, 1):
+        level = {net: value if q else 1 - value for net, value in dice.STATE.items()}
+        assert level["n1"] == level["n3"] != level["n2"] == level["n4"]
+        for i in range(1, 5):
+            before, after = level[f"n{(i - 2) % 4 + 1}"], level[f"n{i % 4 + 1}"]
+            pull_up, pull_down = before == 0, after == 1
+            assert pull_up == (level[f"n{i}"] == 1) and pull_down == (level[f"n{i}"] == 0), i
+        assert level["n1"] != q
+
+
+@pytest.mark.parametrize("name", ["hiper", "hipercg", "dice"])
+def test_columns_name_every_device_once_in_each_family(name):
+    module = family(name)
+    names = [device for pair in module.COLUMNS for device in pair if device is not None]
+    assert sorted(names) == sorted(row[0] for row in module.TOPOLOGY)
+    assert set(module.STATE) == set(module.STORAGE)
+
+
+def test_benches_import_the_ground_layer_only():
+    ground = ("gavrel.benches", "gavrel.circuits", "gavrel.spice", "gavrel.tech")
+    sources = sorted((REPOSITORY / "gavrel" / "benches").glob("*.py"))
+    assert sources
+    for source in sources:
+        for name in gavrel_imports(source):
+            assert name.startswith(ground), f"{source.name} imports {name}"

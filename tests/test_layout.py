@@ -84,7 +84,7 @@ def test_row_limits_keep_the_well_rules(template, rules):
     p_bottom = template.well_edge + max(nm(rules, "NW.c"), nm(rules, "pSD.i"))
     assert template.n_outer + template.greatest_width("n") <= n_top
     assert template.p_outer - template.greatest_width("p") >= p_bottom
-    assert template.finger_limits() == {"n": (0.30, 0.96), "p": (0.30, 1.24)}
+    assert template.finger_limits() == {"n": (0.30, 0.96), "p": (0.30, 1.24), "fingers": (1, 8), "grid": 0.005}
 
 
 def test_device_rows_clear_the_implant(template, rules):
@@ -274,7 +274,7 @@ def test_gates_of_every_device(drawn, rules, template):
     gates = (layer_region(drawn, "GatPoly.drawing") & layer_region(drawn, "Activ.drawing")).merged()
     gate_length = nm(rules, "Gat.a")
     total = 0
-    for device in build(SIZES).devices:
+    for device in build(REPOSITORY / "cells" / f"{drawn.cell.name}.toml").devices:
         row = device.kind
         slots = [index for index, slot in enumerate(placement.slots)
                  if slot.row(row) is not None and slot.row(row).device == device.name]

@@ -158,3 +158,55 @@ def test_neighbours_are_one_move_away():
     assert ([("MN2", "MP1"), ("MN1", "MP2"), ("MN3", None)], prefer) in found
     assert ([("MN1", "MP1"), ("MN3", "MP2"), ("MN2", None)], prefer) in found
     assert (pairs, dict(prefer, MN2="s")) in found
+
+
+# narrowing the empty columns
+
+def planted_trim(monkeypatch, order, narrowest, vias=0, tries=search.TRIMS):
+    """trim() where an order routes while each run of empty columns is at least as wide as in narrowest."""
+    calls = []
+
+    def runs(row):
+        found, count = [], 0
+        for entry in row + ["X"]:
+            if entry == GAP:
+                count += 1
+            elif count:
+                found.append(count)
+                count = 0
+        return found
+
+    def route(cell, template, access, trial, passes, widenings):
+        calls.append(trial)
+        if any(have < least for have, least in zip(runs(trial["n"]), runs(narrowest["n"]))):
+            raise search.RoutingError("planted: too narrow")
+        return Routed(trial, 10, 1.0, vias, len(trial["n"]))
+
+    monkeypatch.setattr(search, "_route", route)
+    start = Routed(order, 10, 1.0, 0, len(order["n"]))
+    return search.trim(None, None, None, start, 10, tries), calls
+
+
+def both(row):
+    return {"n": row, "p": row}
+
+
+def test_trim_narrows_every_run_to_what_routes(monkeypatch):
+    order = both(["A", GAP, GAP, GAP, GAP, "B", GAP, GAP, GAP, "C"])
+    narrowest = both(["A", GAP, GAP, "B", GAP, "C"])
+    result, calls = planted_trim(monkeypatch, order, narrowest)
+    assert result.order == narrowest
+    # two removals and a refusal in the first run, two removals in the second
+    assert len(calls) == 5
+
+
+def test_trim_keeps_an_order_with_more_via1(monkeypatch):
+    order = both(["A", GAP, GAP, "B"])
+    result, _ = planted_trim(monkeypatch, order, both(["A", GAP, "B"]), vias=1)
+    assert result.order == order
+
+
+def test_trim_stops_at_its_tries(monkeypatch):
+    order = both(["A", GAP, GAP, GAP, GAP, "B"])
+    result, calls = planted_trim(monkeypatch, order, both(["A", GAP, "B"]), tries=2)
+    assert len(calls) == 2 and result.order == both(["A", GAP, GAP, "B"])

@@ -13,9 +13,13 @@ KINDS = {
     "p": ("sg13_lv_pmos", "VDD"),
 }
 
-FAMILY_FIELDS = ("NAME", "PORTS", "INPUTS", "OUTPUTS", "TOPOLOGY", "STORAGE", "COLUMNS")
+FAMILY_FIELDS = ("NAME", "PORTS", "INPUTS", "OUTPUTS", "TOPOLOGY", "STORAGE", "STATE", "WRITTEN", "COLUMNS")
 SIZE_KEYS = ("width", "fingers")
 TOP_KEYS = ("cell", "family", "devices")
+
+
+class SizeSetError(ValueError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -115,45 +119,57 @@ def _check_family(module: ModuleType):
         if net not in nets:
             raise ValueError(f"family {module.NAME}: storage net {net} is on no device")
 
+    if set(module.STATE) != set(module.STORAGE) or any(level not in (0, 1) for level in module.STATE.values()):
+        raise ValueError(f"family {module.NAME}: STATE must give every storage net a level of 0 or 1")
+    if not module.WRITTEN:
+        raise ValueError(f"family {module.NAME}: WRITTEN names no net")
+    stray = [net for net in module.WRITTEN if net not in module.STORAGE]
+    if stray:
+        raise ValueError(f"family {module.NAME}: written nets {', '.join(stray)} are not storage nets")
+
 
 def load_sizes(path, limits=None) -> SizeSet:
-    """Read a size set; limits gives each kind's least and greatest finger width in um, from the template."""
+    """Read a size set. limits, from the template, gives each kind's least and greatest finger width in um, the
+    least and greatest finger count and the drawing grid in um."""
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
-        raise ValueError(f"size set {path}: cannot be read ({error.strerror})") from None
+        raise SizeSetError(f"size set {path}: cannot be read ({error.strerror})") from None
 
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"size set {path}: not valid TOML ({error})") from None
+        raise SizeSetError(f"size set {path}: not valid TOML ({error})") from None
 
     for key in TOP_KEYS:
         if key not in data:
-            raise ValueError(f"size set {path}: missing key {key!r}")
+            raise SizeSetError(f"size set {path}: missing key {key!r}")
     extra = sorted(set(data) - set(TOP_KEYS))
     if extra:
-        raise ValueError(f"size set {path}: unknown keys {', '.join(extra)}")
+        raise SizeSetError(f"size set {path}: unknown keys {', '.join(extra)}")
 
     cell = data["cell"]
     if cell != path.stem:
-        raise ValueError(f"size set {path}: cell {cell!r} does not match the file name {path.stem!r}")
+        raise SizeSetError(f"size set {path}: cell {cell!r} does not match the file name {path.stem!r}")
 
     if not isinstance(data["family"], str):
-        raise ValueError(f"size set {path}: family must be a string")
-    module = family(data["family"])
+        raise SizeSetError(f"size set {path}: family must be a string")
+    try:
+        module = family(data["family"])
+    except ValueError as error:
+        raise SizeSetError(f"size set {path}: {error}") from None
 
     devices = data["devices"]
     if not isinstance(devices, dict):
-        raise ValueError(f"size set {path}: devices must be a table")
+        raise SizeSetError(f"size set {path}: devices must be a table")
     wanted = [row[0] for row in module.TOPOLOGY]
     unknown = [name for name in devices if name not in wanted]
     if unknown:
-        raise ValueError(f"size set {path}: family {module.NAME} has no device {', '.join(unknown)}")
+        raise SizeSetError(f"size set {path}: family {module.NAME} has no device {', '.join(unknown)}")
     absent = [name for name in wanted if name not in devices]
     if absent:
-        raise ValueError(f"size set {path}: no size for {', '.join(absent)}")
+        raise SizeSetError(f"size set {path}: no size for {', '.join(absent)}")
 
     kinds = {row[0]: row[1] for row in module.TOPOLOGY}
     sizes = {}
@@ -161,34 +177,41 @@ def load_sizes(path, limits=None) -> SizeSet:
         sizes[name] = _device_size(path, name, devices[name])
         if limits is not None:
             least, greatest = limits[kinds[name]]
-            width = sizes[name][0]
+            width, fingers = sizes[name]
+            if not limits["fingers"][0] <= fingers <= limits["fingers"][1]:
+                raise SizeSetError(f"size set {path}: {name} has {fingers} fingers, outside the template's "
+                                   f"{limits['fingers'][0]} to {limits['fingers'][1]}")
+            steps = width / limits["grid"]
+            if abs(steps - round(steps)) > 1e-6:
+                raise SizeSetError(f"size set {path}: {name} width {width} um is off the {limits['grid']} um "
+                                   f"drawing grid")
             if round(width, 6) > round(greatest, 6):
-                raise ValueError(f"size set {path}: {name} width {width} um is wider than the {kinds[name]}MOS row "
+                raise SizeSetError(f"size set {path}: {name} width {width} um is wider than the {kinds[name]}MOS row "
                                  f"allows ({greatest:.3f} um)")
             if round(width, 6) < round(least, 6):
-                raise ValueError(f"size set {path}: {name} width {width} um is narrower than a contact takes "
+                raise SizeSetError(f"size set {path}: {name} width {width} um is narrower than a contact takes "
                                  f"({least:.3f} um)")
     return SizeSet(cell=cell, family=module, sizes=sizes)
 
 
 def _device_size(path: Path, name: str, entry) -> tuple[float, int]:
     if not isinstance(entry, dict):
-        raise ValueError(f"size set {path}: {name} must be a table of width and fingers")
+        raise SizeSetError(f"size set {path}: {name} must be a table of width and fingers")
     for key in SIZE_KEYS:
         if key not in entry:
-            raise ValueError(f"size set {path}: {name} lacks {key!r}")
+            raise SizeSetError(f"size set {path}: {name} lacks {key!r}")
     extra = sorted(set(entry) - set(SIZE_KEYS))
     if extra:
-        raise ValueError(f"size set {path}: {name} has unknown keys {', '.join(extra)}")
+        raise SizeSetError(f"size set {path}: {name} has unknown keys {', '.join(extra)}")
 
     # bool is an int in Python, so it is refused by name
     width = entry["width"]
     if isinstance(width, bool) or not isinstance(width, (int, float)) or not math.isfinite(width) or width <= 0:
-        raise ValueError(f"size set {path}: {name} width {width!r} is not a positive number")
+        raise SizeSetError(f"size set {path}: {name} width {width!r} is not a positive number")
 
     fingers = entry["fingers"]
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise ValueError(f"size set {path}: {name} fingers {fingers!r} is not a positive integer")
+        raise SizeSetError(f"size set {path}: {name} fingers {fingers!r} is not a positive integer")
 
     return float(width), fingers
 

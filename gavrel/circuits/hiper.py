@@ -53,6 +53,10 @@ TOPOLOGY = (
 
 STORAGE = ("qint", "int2", "int3", "int1a", "int1b")
 
+# storage levels while Q = 1 (the HiPeR paper, Section 2), and the nets that the transfer gates write
+STATE = {"qint": 0, "int2": 0, "int3": 1, "int1a": 1, "int1b": 1}
+WRITTEN = ("qint", "int2")
+
 # column pairs that the placement search starts from, nMOS and pMOS device of each; fingers add columns.
 # int1a and int1b each have their two drains in one column, so they need not cross.
 COLUMNS = (

@@ -2,14 +2,13 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from gavrel.layout.template import nm
+from gavrel.layout.template import FINGERS, nm
 
 SUPPLIES = ("VDD", "VSS")
 ROWS = ("n", "p")
 GAP = "-"
 
 # a device of more fingers belongs to a drive strength beyond this library
-FINGERS = range(1, 9)
 
 
 class PlacementError(Exception):

@@ -16,7 +16,7 @@ SEEDS = 7
 ROUTED = 3
 PASSES = 120
 WIDENINGS = 4
-TRIMS = 12
+TRIMS = 40
 STEPS = 6
 
 # score weights: width in gate columns, wire span in half pitches, cuts over the gate
@@ -325,27 +325,31 @@ def neighbours(pairs, prefer):
 
 
 def trim(cell, template, access, routed, passes, tries=TRIMS):
-    """Narrow the empty columns one at a time while the order still routes, a number of tries at most."""
-    narrowed = True
-    while narrowed and tries > 0:
-        narrowed = False
+    """Narrow each run of empty columns, left to right, while the order still routes with no more Via1, a number
+    of tries at most. A run keeps one column, and any column of a run gives the same order."""
+    index = 1
+    while tries > 0:
         order = routed.order
         length = max(len(order[row]) for row in ROWS)
         rows = {row: list(order[row]) + [GAP] * (length - len(order[row])) for row in ROWS}
-        for index in range(1, length - 1):
-            if tries <= 0:
-                break
-            if not all(rows[row][index] == GAP and rows[row][index + 1] == GAP for row in ROWS):
-                continue
-            tries -= 1
-            try:
-                trial = _route(cell, template, access, {row: rows[row][:index] + rows[row][index + 1:] for row in ROWS},
-                               passes, routed.widenings)
-            except RoutingError:
-                continue
-            if trial.vias <= routed.vias:
-                routed, narrowed = trial, True
-                break
+        empty = [all(rows[row][column] == GAP for row in ROWS) for column in range(length)]
+        while index < length - 1 and not (empty[index] and empty[index + 1]):
+            index += 1
+        if index >= length - 1:
+            break
+        tries -= 1
+        try:
+            trial = _route(cell, template, access, {row: rows[row][:index] + rows[row][index + 1:] for row in ROWS},
+                           passes, routed.widenings)
+        except RoutingError:
+            trial = None
+        if trial is not None and trial.vias <= routed.vias:
+            routed = trial
+            continue
+
+        # this run is as narrow as it goes; on to the next
+        while index < length and empty[index]:
+            index += 1
     return routed
 
 

@@ -4,6 +4,8 @@ from dataclasses import dataclass
 from gavrel.tech import RuleError
 
 DBU = 0.001
+# fingers of one device that the placer takes
+FINGERS = range(1, 9)
 
 # rules and template sizes that the generators read from the table
 USED = (
@@ -67,7 +69,8 @@ class Template:
 
     def finger_limits(self):
         """Least and greatest finger width of each row in um, for the size-set loader."""
-        return {kind: (self.least_width * DBU, self.greatest_width(kind) * DBU) for kind in ("n", "p")}
+        limits = {kind: (self.least_width * DBU, self.greatest_width(kind) * DBU) for kind in ("n", "p")}
+        return limits | {"fingers": (FINGERS.start, FINGERS.stop - 1), "grid": self.grid * DBU}
 
 
 def nm(value_um, grid=5):

@@ -1,0 +1,63 @@
+"""Gavrel's own benches, run on a cell's netlist at the process, supply and temperature points below."""
+
+import itertools
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from gavrel.spice import CORNERS
+
+SUPPLIES = ("1.08", "1.2", "1.32")
+TEMPERATURES = ("-40", "25", "125")
+LIMITS = Path("signoff/gavrel.limits.toml")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    process: str
+    supply: str
+    temperature: str
+
+    @property
+    def vdd(self) -> float:
+        return float(self.supply)
+
+    def __str__(self):
+        return f"{self.process} {self.supply} V {self.temperature} C"
+
+
+def points(processes=CORNERS) -> tuple[Point, ...]:
+    return tuple(Point(*values) for values in itertools.product(processes, SUPPLIES, TEMPERATURES))
+
+
+def sweep(body: list[str]) -> list[str]:
+    """Control lines that run body at every supply and temperature of one model corner."""
+    lines = [f"foreach supply {' '.join(SUPPLIES)}", f"  foreach celsius {' '.join(TEMPERATURES)}",
+             "    alterparam vdd = $supply", "    reset", "    option temp = $celsius"]
+    lines += [f"    {line}" for line in body]
+    return lines + ["  end", "end"]
+
+
+def corner_parameter(name: str, limits=LIMITS) -> float:
+    """A hit parameter of the specification, which must be the same at every sign-off corner."""
+    path = Path(limits)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise BenchError(f"cannot read the specification {path} ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"specification {path} is not valid TOML ({error})") from None
+
+    values = set()
+    for corner in data.get("corner", ()):
+        value = corner.get("params", {}).get(name)
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise BenchError(f"specification {path}: corner {corner.get('name', '?')} has no number {name}")
+        values.add(float(value))
+    if len(values) != 1:
+        raise BenchError(f"specification {path}: {name} is {'missing' if not values else 'not the same at every corner'}")
+    return values.pop()

@@ -1,0 +1,1 @@
+"""Text views of a cell for the manual."""

@@ -1,6 +1,6 @@
 # Gavrel
 
-Gavrel is a library of soft-error hardened latches and flip-flops for IHP SG13G2. A cell is described once, as a circuit family and a set of transistor sizes. From that description Gavrel writes the schematic, places the devices in a committed row order, routes them on a grid over the whole cell in Metal1 and GatPoly, draws the layout with klayout.db from a table of the kit's design rules, and writes the LEF. The library is then judged by the machine's `signoff` command, and its pins by OpenROAD's detailed router. The first cell, ga_hiper_lat_1, is drawn and passes signoff's DRC, abutment, LVS, extraction and LEF checks. The manual starts at doc/index.rst.
+Gavrel is a library of soft-error hardened latches and flip-flops for IHP SG13G2. A cell is described once, as a circuit family and a set of transistor sizes. From that description Gavrel writes the schematic, places the devices in a committed row order, routes them on a grid over the whole cell in Metal1 and GatPoly, draws the layout with klayout.db from a table of the kit's design rules, and writes the LEF. The library is then judged by the machine's `signoff` command, and its pins by OpenROAD's detailed router. Three latches are drawn (ga_hiper_lat_1, ga_hipercg_lat_1 and ga_dice_lat_1), and each passes signoff's DRC, abutment, LVS, extraction and LEF checks. The manual starts at doc/index.rst.
 
 ## Setting up
 
@@ -20,7 +20,7 @@ PDK_ROOT must point at the folder that holds ihp-sg13g2, and FLOW_HOME at OpenRO
 | `signoff` | the project's sign-off (DRC, abutment, LVS, extraction, LEF, rebuilt views, originality and the specification's rows) |
 | OpenROAD | `make access`: global and detailed routing of a placed array of every cell among kit cells, from the LEF files |
 | KLayout | klayout.db from PyPI in the venv draws every layout. The kit's KLayout DRC deck is run by `signoff`. |
-| ngspice | the schematic function test now, the benches later |
+| ngspice | the schematic function test, the write check and dominance of `make ratios`, the benches later |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 
 Only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failing item is listed on signoff/pending, with its reason. CI fails on `SIGNOFF FAIL` and on `SIGNOFF ERROR`.
@@ -32,9 +32,10 @@ The Python packages are klayout, numpy, scipy, matplotlib and pytest. `make` ins
 | target | work |
 |---|---|
 | `make place` | searches row orders for every size set and writes the chosen one beside it (cells/<cell>.order.toml), to be committed; a report target, never run by CI |
-| `make cells` | schematic, layout and LEF of every size set under cells/, placed in its committed order, into build/ |
+| `make ratios` | the write check and dominance of every size set's schematic at 45 process, supply and temperature points, written to doc/ratios.rst; a report target, never run by CI |
+| `make cells` | schematic, layout, LEF and the manual's pin and device tables of every size set under cells/, placed in its committed order, into build/ |
 | `make access` | `make cells`, then the pin-access array through OpenROAD (`gavrel access`) |
-| `make views` | copies the rebuilt build/spice and build/lef over lib/, to be committed |
+| `make views` | copies the rebuilt build/spice and build/lef over lib/, and build/doc over doc/tables, to be committed |
 | `make unit` | the unit tests only |
 | `make signoff` | `make cells`, then `signoff run signoff/gavrel.toml` |
 | `make clean` | removes build/ |
@@ -50,12 +51,12 @@ The Python packages are klayout, numpy, scipy, matplotlib and pytest. `make` ins
 | Makefile | the targets above |
 | pyproject.toml | package `gavrel` and its five dependencies |
 | .ci/run | the CI script |
-| gavrel/ | tech (rule table, layer map), circuits (families as data), spice (the ngspice runner), netlist (schematic writer), layout (template, placer, placement search, router, drawing, LEF and pin access, OpenROAD array), cli |
+| gavrel/ | tech (rule table, layer map), circuits (families as data: hiper, hipercg, dice), spice (the ngspice runner), netlist (schematic writer), layout (template, placer, placement search, router, drawing, LEF and pin access, OpenROAD array), benches (write check and dominance), views (the manual's tables), cli |
 | cells/ | the size sets, one TOML file a cell, and beside each its committed row order (`<cell>.order.toml`, written by `make place`) |
 | lib/ | committed views: lib/spice (schematics) and lib/lef |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the library manual and the design review table |
+| doc/ | the library manual, its generated tables (doc/tables, doc/ratios.rst) and the design review table |
 | tests/ | unit tests, and tests/cases for inputs that the project writes: hand-written placements of the router's tests (routing/), planted LEF files of the access array (access/), and the schematic probes of the second review, run outside CI (review/) |
 | build/ | everything built, never committed |
 
-Planned and not present yet: the benches, characterise and loop modules of gavrel/, the bench decks in benches/, Liberty and Verilog under lib/, the routed block in block/, the cell datasheets in doc/cells/, and tests/fixtures and tests/faults.
+Planned and not present yet: the hit, held-clock, delay and energy benches, the characterise and loop modules of gavrel/, the bench decks in benches/, Liberty and Verilog under lib/, the routed block in block/, the cell datasheets in doc/cells/, and tests/fixtures and tests/faults.
