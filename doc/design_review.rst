@@ -319,7 +319,7 @@ the kit's cells, and timed the channel router. The plan was fixed as below befor
      - The search is a report target (``make place``) that writes the chosen row orders beside the size set, with
        the command that wrote them. ``make cells`` and CI route only the committed order, under a limit on passes.
      - The cells stage of CI prints each cell's routing passes and route core-seconds: ga_hiper_lat_1 routed in
-       13 passes and 1.7 core-seconds in the CI run of this revision.
+       13 passes and 2.0 core-seconds in the CI run of this revision.
    * - LC-5
      - The routed block was the only place where the real router judged the cells' pins, and it comes after the
        flip-flop and Liberty.
@@ -327,8 +327,8 @@ the kit's cells, and timed the channel router. The plan was fixed as below befor
      - ``make access`` places every drawn cell in every flip and at every offset of the Metal2 tracks among
        sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dfrbpq_1, and routes it with OpenROAD's global and detailed router
        from the LEF files. CI fails on any pin-access message or violation.
-     - The access stage of CI (448 instances, no violation and no pin-access error in the CI run of this
-       revision); tests/test_array.py. The detailed router finds at least one access point a pin; two at every
+     - The access stage of CI (1584 instances of the three cells, no violation and no pin-access error in the
+       CI run of this revision); tests/test_array.py. The detailed router finds at least one access point a pin; two at every
        offset are counted by the project's own access check.
 
 Building the grid router showed four more things, each fixed in the generator:
@@ -421,7 +421,7 @@ dominance of ``make ratios``. The architecture is unchanged. Four things were fo
    * - HD-4
      - Routing success is brittle. Of the 0-Via1 order of ga_hipercg_lat_1 on 41 columns, every order one empty
        column narrower failed in 120 passes and routed in 400 only with 2 to 10 Via1. The two new cells take 94 and
-       70 passes (20.0 and 15.7 core-seconds), over the budget's 10 a latch.
+       70 passes (15.7 and 13.8 core-seconds in the CI run on two cores), over the budget's 10 a latch.
      - medium
      - None yet. The cells keep their wider orders, and the route time is listed on signoff/pending
        (plan:budget:cell_route).

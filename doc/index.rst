@@ -232,7 +232,7 @@ Size
 The cell is 14.40 um by 3.78 um, which is 54.432 um2. It holds 26 devices in 27 gate columns of the committed
 order, written by ``make place``. It is routed in Metal1 and GatPoly alone, with no Metal2 and no Via1. The figures
 were printed by ``make cells`` in the run of this revision (``ga_hiper_lat_1: 26 devices, 14.40 x 3.78 um =
-54.432 um2, Metal2 0.000 um2, 0 Via1, routed in 13 passes, route 1.9 core-s``) and by
+54.432 um2, Metal2 0.000 um2, 0 Via1, routed in 13 passes, route 2.0 core-s``) and by
 ``signoff run signoff/gavrel.toml``, whose figure ga_hiper_lat_1.area_um2 is 54.432.
 
 .. list-table::
@@ -288,15 +288,16 @@ Size
 ~~~~
 
 The cell is 21.60 um by 3.78 um, which is 81.648 um2. It holds 29 devices in 41 gate columns of the committed order,
-written by ``make place``, and is routed in Metal1 and GatPoly alone, with no Metal2 and no Via1. ``make cells``
-printed ``ga_hipercg_lat_1: 29 devices, 21.60 x 3.78 um = 81.648 um2, Metal2 0.000 um2, 0 Via1, routed in 94
-passes, route 20.0 core-s`` in the run of this revision, and signoff's figure ga_hipercg_lat_1.area_um2 is 81.648.
+written by ``make place``, and is routed in Metal1 and GatPoly alone, with no Metal2 and no Via1. In the CI run of this
+revision on two cores ``make cells`` printed ``ga_hipercg_lat_1: 29 devices, 21.60 x 3.78 um = 81.648 um2, Metal2
+0.000 um2, 0 Via1, routed in 94 passes, route 15.7 core-s``, and signoff's figure ga_hipercg_lat_1.area_um2 was
+81.648.
 
 The cell is half as wide again as ga_hiper_lat_1. Its extra connections (int1a and int1b to I1, qint to I2, GATE_N
 to MN10) crowd the same eight tracks. The family's own column order routed on 38 columns with 6 Via1, the search's
 single moves reached 0 Via1 on 42 columns, and of the narrower orders tried none routed in 120 passes. With 400
-passes each of them routed, but with 2 to 10 Via1. The route takes twice the budget's 10 core-seconds a latch, which
-is listed on signoff/pending.
+passes each of them routed, but with 2 to 10 Via1. The route takes half as long again as the budget's 10 core-seconds a
+latch, which is listed on signoff/pending.
 
 ga_dice_lat_1
 -------------
@@ -319,9 +320,9 @@ Size
 ~~~~
 
 The cell is 23.52 um by 3.78 um, which is 88.906 um2. It holds 30 devices in 45 gate columns of the committed order,
-written by ``make place``. ``make cells`` printed ``ga_dice_lat_1: 30 devices, 23.52 x 3.78 um = 88.906 um2,
-Metal2 0.648 um2, 2 Via1, routed in 70 passes, route 15.7 core-s`` in the run of this revision, and signoff's figure
-ga_dice_lat_1.area_um2 is 88.906.
+written by ``make place``. In the CI run of this revision ``make cells`` printed ``ga_dice_lat_1: 30
+devices, 23.52 x 3.78 um = 88.906 um2, Metal2 0.648 um2, 2 Via1, routed in 70 passes, route 13.8 core-s``, and
+signoff's figure ga_dice_lat_1.area_um2 was 88.906.
 
 One net, ckb_4, runs a full-height Metal2 strap with a Via1 at each end, which takes one of the block router's
 vertical Metal2 tracks over the cell. The loop stands in the middle of the cell on four columns, each gated by one
@@ -329,7 +330,7 @@ node, and its transfer gates stand on either side. In that order no node joins t
 all four nodes, GATE_N and ``dn`` cross its middle. The family's order routed on 36 columns with 8 Via1, single
 moves brought it to 2 Via1 on 45 columns, and no order was found in Metal1 and GatPoly alone. An order that set
 each node's pull-up and pull-down beside its transfer gate joined the rows at every source and drain and did not
-route at all. The Metal2 and the route time, 15.7 core-seconds against the budget's 10, are listed on
+route at all. The Metal2 and the route time, 13.8 core-seconds against the budget's 10, are listed on
 signoff/pending.
 
 

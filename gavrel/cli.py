@@ -51,11 +51,16 @@ def cells(arguments):
     return 0
 
 def pin_boxes(generated, layers):
+    """Bounding box of each Metal1 pin shape of each port, in um."""
     dbu = generated.layout.dbu
-    pieces = pin_nets(generated.layout, generated.cell, layers)
-    return {net: [(box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)
-                  for box in by_layer["Metal1"].merged().each() for box in [box.bbox()]]
-            for net, by_layer in pieces.items() if "Metal1" in by_layer}
+    boxes = {}
+    for net, by_layer in pin_nets(generated.layout, generated.cell, layers).items():
+        if "Metal1" not in by_layer:
+            continue
+        for polygon in by_layer["Metal1"].merged().each():
+            box = polygon.bbox()
+            boxes.setdefault(net, []).append((box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu))
+    return boxes
 
 def place(arguments):
     sources = size_sets(arguments)

@@ -187,10 +187,10 @@ def load_sizes(path, limits=None) -> SizeSet:
                                    f"drawing grid")
             if round(width, 6) > round(greatest, 6):
                 raise SizeSetError(f"size set {path}: {name} width {width} um is wider than the {kinds[name]}MOS row "
-                                 f"allows ({greatest:.3f} um)")
+                                   f"allows ({greatest:.3f} um)")
             if round(width, 6) < round(least, 6):
                 raise SizeSetError(f"size set {path}: {name} width {width} um is narrower than a contact takes "
-                                 f"({least:.3f} um)")
+                                   f"({least:.3f} um)")
     return SizeSet(cell=cell, family=module, sizes=sizes)
 
 
