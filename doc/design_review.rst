@@ -319,7 +319,7 @@ the kit's cells, and timed the channel router. The plan was fixed as below befor
      - The search is a report target (``make place``) that writes the chosen row orders beside the size set, with
        the command that wrote them. ``make cells`` and CI route only the committed order, under a limit on passes.
      - The cells stage of CI prints each cell's routing passes and route core-seconds: ga_hiper_lat_1 routed in
-       13 passes and 2.0 core-seconds in the CI run of this revision.
+       13 passes and 2.0 core-seconds in a CI run of 2026-12-20 on two cores.
    * - LC-5
      - The routed block was the only place where the real router judged the cells' pins, and it comes after the
        flip-flop and Liberty.
@@ -328,7 +328,7 @@ the kit's cells, and timed the channel router. The plan was fixed as below befor
        sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dfrbpq_1, and routes it with OpenROAD's global and detailed router
        from the LEF files. CI fails on any pin-access message or violation.
      - The access stage of CI (1584 instances of the three cells, no violation and no pin-access error in the
-       CI run of this revision); tests/test_array.py. The detailed router finds at least one access point a pin; two at every
+       CI run of 2026-12-20); tests/test_array.py. The detailed router finds at least one access point a pin; two at every
        offset are counted by the project's own access check.
 
 Building the grid router showed four more things, each fixed in the generator:

@@ -231,7 +231,7 @@ Size
 
 The cell is 14.40 um by 3.78 um, which is 54.432 um2. It holds 26 devices in 27 gate columns of the committed
 order, written by ``make place``. It is routed in Metal1 and GatPoly alone, with no Metal2 and no Via1. The figures
-were printed by ``make cells`` in the run of this revision (``ga_hiper_lat_1: 26 devices, 14.40 x 3.78 um =
+were printed by ``make cells`` in a CI run of 2026-12-20 on two cores (``ga_hiper_lat_1: 26 devices, 14.40 x 3.78 um =
 54.432 um2, Metal2 0.000 um2, 0 Via1, routed in 13 passes, route 2.0 core-s``) and by
 ``signoff run signoff/gavrel.toml``, whose figure ga_hiper_lat_1.area_um2 is 54.432.
 
@@ -288,8 +288,8 @@ Size
 ~~~~
 
 The cell is 21.60 um by 3.78 um, which is 81.648 um2. It holds 29 devices in 41 gate columns of the committed order,
-written by ``make place``, and is routed in Metal1 and GatPoly alone, with no Metal2 and no Via1. In the CI run of this
-revision on two cores ``make cells`` printed ``ga_hipercg_lat_1: 29 devices, 21.60 x 3.78 um = 81.648 um2, Metal2
+written by ``make place``, and is routed in Metal1 and GatPoly alone, with no Metal2 and no Via1. In a CI run of
+2026-12-20 on two cores ``make cells`` printed ``ga_hipercg_lat_1: 29 devices, 21.60 x 3.78 um = 81.648 um2, Metal2
 0.000 um2, 0 Via1, routed in 94 passes, route 15.7 core-s``, and signoff's figure ga_hipercg_lat_1.area_um2 was
 81.648.
 
@@ -320,7 +320,7 @@ Size
 ~~~~
 
 The cell is 23.52 um by 3.78 um, which is 88.906 um2. It holds 30 devices in 45 gate columns of the committed order,
-written by ``make place``. In the CI run of this revision ``make cells`` printed ``ga_dice_lat_1: 30
+written by ``make place``. In a CI run of 2026-12-20 on two cores ``make cells`` printed ``ga_dice_lat_1: 30
 devices, 23.52 x 3.78 um = 88.906 um2, Metal2 0.648 um2, 2 Via1, routed in 70 passes, route 13.8 core-s``, and
 signoff's figure ga_dice_lat_1.area_um2 was 88.906.
 
@@ -354,7 +354,7 @@ Library
 -------
 
 Every drawn cell against the kit's latch. The figures of the Gavrel cells are from ``make cells`` and
-``signoff run signoff/gavrel.toml`` in the run of this revision, and those of sg13g2_dlhq_1 from the kit's LEF and
+``signoff run signoff/gavrel.toml`` in a CI run of 2026-12-20, and those of sg13g2_dlhq_1 from the kit's LEF and
 netlist.
 
 .. list-table::
