@@ -73,6 +73,11 @@ class Template:
         return limits | {"fingers": (FINGERS.start, FINGERS.stop - 1), "grid": self.grid * DBU}
 
 
+def poly_contacts_clear(pitch, poly_pad, gate_half, space):
+    """Gat.b between the poly pads of two neighbouring gate contacts, and between a pad and the next gate."""
+    return pitch - poly_pad >= space and pitch - poly_pad // 2 - gate_half >= space
+
+
 def nm(value_um, grid=5):
     value = round(value_um / DBU)
     if value % grid:
@@ -143,7 +148,7 @@ def build_template(rules):
     # gate contacts land off the diffusion, Cnt.e from the contact and Gat.d from the pad
     poly_pad = contact + 2 * r("Cnt.d")
     gate_clear = max(poly_pad // 2 + r("Gat.d"), contact // 2 + r("Cnt.e"))
-    if pitch - poly_pad < r("Gat.b") or pitch - poly_pad // 2 - gate_half < r("Gat.b"):
+    if not poly_contacts_clear(pitch, poly_pad, gate_half, r("Gat.b")):
         raise TemplateError("poly contacts on neighbouring gates are closer than Gat.b")
 
     # the wells bound each row's inner edge; the gate tracks are those that clear both rows at their limits
