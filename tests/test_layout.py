@@ -1,3 +1,4 @@
+import dataclasses
 import functools
 from pathlib import Path
 from types import ModuleType
@@ -10,7 +11,9 @@ from gavrel.layout import generate
 from gavrel.layout.placer import (FINGERS, GAP, PlacementError, load_order, order_path, parse_entry, place,
                                   write_order)
 from gavrel.layout.router import Router
-from gavrel.layout.template import USED, TemplateError, build_template
+from gavrel.layout import cell as cell_module
+from gavrel.layout.lef import LefError
+from gavrel.layout.template import USED, TemplateError, build_template, poly_contacts_clear
 from gavrel.tech import load_layers, load_rules
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -103,6 +106,50 @@ def test_template_refuses_a_table_without_a_rule(tmp_path, missing):
     path.write_text("".join(kept))
     with pytest.raises(TemplateError, match=missing.replace(".", r"\.")):
         build_template(load_rules(path=path))
+
+
+def table_with(tmp_path, values):
+    lines = []
+    for line in TABLE.read_text().splitlines(keepends=True):
+        fields = line.split(",")
+        if fields[0] in values:
+            fields[1] = values[fields[0]]
+        lines.append(",".join(fields))
+    path = tmp_path / "rules.csv"
+    path.write_text("".join(lines))
+    return load_rules(path=path)
+
+
+# poly contacts on neighbouring gates: the 0.51 um pitch less a 0.30 um pad leaves 0.21 um between two pads
+
+def test_poly_pads_at_gat_b_are_taken(tmp_path):
+    assert build_template(table_with(tmp_path, {"Gat.b": "0.21"})).pitch == 510
+
+
+def test_poly_pads_a_grid_step_closer_than_gat_b_are_refused(tmp_path):
+    with pytest.raises(TemplateError, match="poly contacts on neighbouring gates"):
+        build_template(table_with(tmp_path, {"Gat.b": "0.215"}))
+
+
+# a gate longer than the pad (0.32 um against 0.30) makes the pad's space to the next gate the closer one: the
+# pitch is 0.70 um, the pads 0.40 apart and a pad 0.39 from the next gate
+@pytest.mark.parametrize("space, clear", [(390, True), (395, False), (400, False)])
+def test_poly_pad_to_the_next_gate(space, clear):
+    assert poly_contacts_clear(700, 300, 160, space) is clear
+
+
+@pytest.mark.parametrize("space, clear", [(210, True), (215, False)])
+def test_poly_pad_to_the_next_pad(space, clear):
+    assert poly_contacts_clear(510, 300, 65, space) is clear
+
+
+def test_long_gate_table_meets_the_pad_to_gate_limit(tmp_path):
+    # such a gate leaves no room for the poly buses, so the table is refused there once the contacts pass
+    long_gate = {"Gat.a": "0.32", "Gat.d": "0.02"}
+    with pytest.raises(TemplateError, match="poly contacts on neighbouring gates"):
+        build_template(table_with(tmp_path, long_gate | {"Gat.b": "0.395"}))
+    with pytest.raises(TemplateError, match="poly buses"):
+        build_template(table_with(tmp_path, long_gate | {"Gat.b": "0.39"}))
 
 
 # row limits in the size-set loader
@@ -381,3 +428,13 @@ def test_metal2_is_listed_with_the_nets_that_use_it(drawn):
         assert all(f" {net}" in row or f"{net}," in row for net in nets), row
     else:
         assert row is None, "a cell without Metal2 keeps a pending row for it"
+
+
+def test_generated_pin_that_one_track_reaches_is_refused(monkeypatch):
+    # pin runs one position shorter than the template's leave D to one Metal2 track at the worst offset
+    built = cell_module.build_template
+    monkeypatch.setattr(cell_module, "build_template",
+                        lambda rules: dataclasses.replace(built(rules), pin_positions=built(rules).pin_positions - 1))
+    cell = build(SIZES)
+    with pytest.raises(LefError, match="pin D: 1 Metal2 tracks reach it, fewer than 2"):
+        generate(cell, load_order(order_path(SIZES), cell.name))

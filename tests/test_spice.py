@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from gavrel.spice import CORNERS, SpiceError, models, run
+from gavrel.spice import runner
 from gavrel.spice.runner import errors, figures, spiceinit
 
 DIVIDER = """* divider
@@ -182,3 +183,10 @@ def test_run_without_pdk_root(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(SpiceError, match="PDK_ROOT"):
         run(divider(), tmp_path / "noroot")
+
+
+def test_each_run_is_counted_once(tmp_path):
+    before = runner.started
+    for index in range(2):
+        run(divider(), tmp_path / f"run{index}", expect=["doubled"])
+    assert runner.started - before == 2
