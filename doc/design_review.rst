@@ -426,3 +426,41 @@ dominance of ``make ratios``. The architecture is unchanged. Four things were fo
      - None yet. The cells keep their wider orders, and the route time is listed on signoff/pending
        (plan:budget:cell_route).
      - The cells stage of CI prints each cell's passes and route core-seconds.
+
+
+Random fault draw
+-----------------
+
+At a review, eight copies of the project were each changed in one line of gavrel/ and judged by ``make unit``,
+``make cells`` and signoff's drawn checks. Five were caught. The three that passed everything each changed a limit
+or a count with no test at its edge, and each now has one that fails on the changed line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - FD-1
+     - PIN_ACCESS in gavrel/layout/lef.py set from 2 to 1, so the build would take a signal pin that one Metal2
+       track reaches.
+     - medium
+     - A test generates ga_hiper_lat_1 with pin runs one position short, which leaves D to one track at the worst
+       offset, and expects the build to refuse it.
+     - tests/test_layout.py::test_generated_pin_that_one_track_reaches_is_refused
+   * - FD-2
+     - The pad-to-next-gate term of the template's Gat.b check changed (poly_pad // 2 to poly_pad // 3). With the
+       kit's rules the pad-to-pad term always binds, so the other term was never at its edge.
+     - low
+     - The check is a function of the pitch, the pad, the gate and the space. Tests take it at and one grid step
+       past each term, and a table with a gate longer than the pad meets the pad-to-gate term through the
+       template.
+     - tests/test_layout.py::test_poly_pad_to_the_next_gate and the three tests beside it
+   * - FD-3
+     - The runner counted two ngspice runs for one, so the run count that CI prints for the budget was unchecked.
+     - low
+     - A test runs two decks and expects the count to grow by two.
+     - tests/test_spice.py::test_each_run_is_counted_once
