@@ -13,7 +13,7 @@ export PDK = ihp-sg13g2
 STAGE = start=$$(date +%s); $(1); status=$$?; \
 	echo "== stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv place ratios cells access views signoff unit test clean
+.PHONY: all venv place ratios hits-report cells access views signoff unit test clean
 
 all: signoff
 
@@ -32,6 +32,11 @@ place: venv
 # write check and dominance of every size set's schematic at 45 process, supply and temperature points
 ratios: venv
 	@$(call STAGE,$(PY) -m gavrel ratios --workers $$(nproc) --report doc/ratios.rst,ratios)
+
+# the full hit search of every case of each latch and the kit's at tt and ss, into doc/hits.rst
+hits-report: cells
+	@$(call STAGE,signoff sim signoff/gavrel.toml hits_hiper_lat hits_hipercg_lat hits_dice_lat hits_kit_dlhq \
+		-D search=--full --out build/hits-report && $(PY) -m gavrel hits-table build/hits-report --report doc/hits.rst,hits-report)
 
 # schematic, layout and LEF of every size set in its committed order, into build/
 cells: venv

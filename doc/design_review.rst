@@ -33,8 +33,10 @@ and its findings are added here.
      - high
      - The hit bench reports int1_lost, which the rows hiper_lat_int1_held, hipercg_lat_int1_held and
        hipercg_dff_int1_held hold to zero. Dominance is a reported figure and a loop constraint, never a build stop.
-     - Not built yet: hits_hiper_lat with its int1_lost figure, and the fault entry that must fail
-       hiper_lat_int1_held.
+     - hits_hiper_lat and hits_hipercg_lat report int1_lost, and signoff's spec check holds it to zero at tt and ss in
+       CI. The fault tests/faults/mp3_stronger_than_mn3.patch (MP3 at 1.20 um against MN3 at 0.30) is a ``[[fault]]``
+       entry whose build regenerates the schematic and the layout. In its run of 2026-12-20 int1_lost was 2 at tt and
+       at ss while upsets stayed 0, so it failed hiper_lat_int1_held and signoff's faults check passed.
    * - DR-3
      - ngspice starts two spinning OpenMP threads a process. In a pool of one run a core, runs take 3.8 times as
        long on 8 cores and 58 times as long on 2 as with one thread.
@@ -93,14 +95,16 @@ and its findings are added here.
      - An int2 hit simulated with a 1 ns maximum step shows an upset that a 5 ps step does not.
      - low
      - The hit benches keep the step at 5 ps or less from the hit to 2 ns after it.
-     - Not built yet: the hit benches.
+     - gavrel/benches/hits.py sets breakpoints every 5 ps for 2 ns from the hit (tests/test_hits.py checks the
+       deck's window source).
    * - DR-12
      - A hit that pulls the inner node of the pMOS pull-up stack down upsets ga_hiper_lat_1 at ss, although p+
        diffusion in the NWell collects holes and can only pull a node up.
      - medium
      - A net is hit in every direction that its diffusions allow (n+ toward VSS, p+ toward VDD), read from the
        devices on the net in the extracted netlist.
-     - Not built yet: the hit benches.
+     - gavrel/benches/hits.py reads the kind of each device's drains and sources from the extracted netlist.
+       tests/test_hits.py plants nets with only p+, only n+ and both kinds of diffusion.
 
 
 Cases from the second review
@@ -170,8 +174,10 @@ rules below are carried on signoff/pending until the part they govern is built.
      - In CI every hit case is classified at q_max and only those that disturb Q at the least charge found so far
        are bisected. Full per-net searches move to a report target, and characterisation runs are cut to fit.
        Each stage prints its time and run count.
-     - Not built yet: the hit benches and the characteriser (pending row plan:budget:two_cores). CI prints each
-       stage's time and count now (.ci/run). Probe: timing_latch.sp and timing_hit.sp.
+     - The hit benches classify every case at q_max and bisect only below the least charge so far, and
+       ``make hits-report`` runs the full search. CI prints the hit benches' ngspice runs and core-seconds (.ci/run).
+       Not built yet: the characteriser, so the rest of the budget stays on plan:budget:two_cores. Probe:
+       timing_latch.sp and timing_hit.sp.
 
 
 Layout routing

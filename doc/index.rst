@@ -334,6 +334,68 @@ route at all. The Metal2 and the route time, 13.8 core-seconds against the budge
 signoff/pending.
 
 
+Hits
+----
+
+A particle that strikes a diffusion leaves a current pulse on its net, modelled as the HiPeR paper's double
+exponential (Eq. 1), ``i0 * (exp(-t/tau_collect) - exp(-t/tau_track))`` with ``i0 = q / (tau_collect - tau_track)``,
+tau_collect 200 ps and tau_track 50 ps from the specification. An n+ diffusion collects electrons and pulls its net
+toward VSS, and a p+ diffusion in the NWell collects holes and pulls it toward VDD, so each net is hit in every
+direction that the devices on it in the extracted netlist allow. Every net but VDD, VSS and the input pins is hit,
+Q included, with both stored values.
+
+The bench writes the stored value while the latch is transparent, latches it at 1 ns, sets D to the opposite value at
+1.5 ns, which is the worst case for every write path, and fires the hit at 2 ns. Q is watched for 20 ns after it, and
+the time step is held to 5 ps for the first 2 ns by breakpoints. A case is an upset when Q is wrong at the end, and a
+glitch when Q crosses half of vdd and comes back. Each case first runs at q_max (100 fC). The critical charge of a case
+that disturbs Q is the least charge that takes Q across half of vdd, found by bisection to 2% or 0.2 fC. In CI a case is
+searched only when it disturbs Q at the least charge found so far, so only the least critical charge of the cell is
+exact there. ``make hits-report`` searches every case. For the HiPeR latches the bench also counts ``int1_lost``, the
+int2 and int3 hits after which int1a ends above 30% of vdd (Q = 0) or int1b below 70% (Q = 1).
+
+All cases of one stored value run in one ngspice process, and each search in one more. The benches are signoff's
+hits_hiper_lat, hits_hipercg_lat, hits_dice_lat and hits_kit_dlhq (sg13g2_dlhq_1, held with GATE low), run at tt and
+ss on the netlists that signoff extracts. Each prints its ngspice runs and core-seconds.
+
+In the ``make hits-report`` run of 2026-12-20 no hit up to 100 fC upset a Gavrel latch at tt or ss, and no int2 or
+int3 hit lost int1a or int1b. The least critical charges are those of a glitch on Q that the latch recovers from. The
+kit's latch was upset by 9 of its cases at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 16 16 34
+
+   * - cell
+     - upsets (tt, ss)
+     - least charge, tt (fC)
+     - least charge, ss (fC)
+     - net of the least charge
+   * - ga_hiper_lat_1
+     - 0, 0
+     - 28.1
+     - 19.5
+     - qint, the output inverter's input
+   * - ga_hipercg_lat_1
+     - 0, 0
+     - 26.6
+     - 18.8
+     - qint
+   * - ga_dice_lat_1
+     - 0, 0
+     - 46.1
+     - 28.1
+     - ckb_1, which opens the transfer gate of n1
+   * - sg13g2_dlhq_1
+     - 9, 9
+     - 17.2
+     - 11.9
+     - its storage node (qint) and net9
+
+Each case of each cell, with the critical charge at both corners, is in the generated table below.
+
+.. include:: hits.rst
+
+
 Write and dominance
 -------------------
 

@@ -20,7 +20,7 @@ PDK_ROOT must point at the folder that holds ihp-sg13g2, and FLOW_HOME at OpenRO
 | `signoff` | the project's sign-off (DRC, abutment, LVS, extraction, LEF, rebuilt views, originality and the specification's rows) |
 | OpenROAD | `make access`: global and detailed routing of a placed array of every cell among kit cells, from the LEF files |
 | KLayout | klayout.db from PyPI in the venv draws every layout. The kit's KLayout DRC deck is run by `signoff`. |
-| ngspice | the schematic function test, the write check and dominance of `make ratios`, the benches later |
+| ngspice | the schematic function test, the write check and dominance of `make ratios`, and the hit benches that `signoff` runs on the extracted netlists |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 
 Only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failing item is listed on signoff/pending, with its reason. CI fails on `SIGNOFF FAIL` and on `SIGNOFF ERROR`.
@@ -33,6 +33,7 @@ The Python packages are klayout, numpy, scipy, matplotlib and pytest. `make` ins
 |---|---|
 | `make place` | searches row orders for every size set and writes the chosen one beside it (cells/<cell>.order.toml), to be committed; a report target, never run by CI |
 | `make ratios` | the write check and dominance of every size set's schematic at 45 process, supply and temperature points, written to doc/ratios.rst; a report target, never run by CI |
+| `make hits-report` | the hit benches with every case searched, at tt and ss (`signoff sim ... -D search=--full`), written to doc/hits.rst; a report target, never run by CI |
 | `make cells` | schematic, layout, LEF and the manual's pin and device tables of every size set under cells/, placed in its committed order, into build/ |
 | `make access` | `make cells`, then the pin-access array through OpenROAD (`gavrel access`) |
 | `make views` | copies the rebuilt build/spice and build/lef over lib/, and build/doc over doc/tables, to be committed |
@@ -42,7 +43,9 @@ The Python packages are klayout, numpy, scipy, matplotlib and pytest. `make` ins
 
 ## CI
 
-.ci/run installs what it uses into a fresh clone (python's venv module where it is missing, and the five packages) and runs `make test`. It prints the time of each stage (install, unit, cells, signoff, access) and their run counts (tests and ngspice runs, cells drawn with their routing passes and route core-seconds, sign-off checks, instances routed by OpenROAD), then signoff/pending. The run passes only when the unit tests pass, the sign-off ends in `SIGNOFF PASS` or `SIGNOFF OPEN`, and OpenROAD reports no pin-access error and no violation.
+.ci/run installs what it uses into a fresh clone (python's venv module where it is missing, and the five packages) and runs `make test`. It prints the time of each stage (install, unit, cells, signoff, access) and their run counts (tests and ngspice runs, cells drawn with their routing passes and route core-seconds, sign-off checks, instances routed by OpenROAD), then signoff/pending. The run passes only when the unit tests pass, the sign-off ends in `SIGNOFF PASS` or `SIGNOFF OPEN`, and OpenROAD reports no pin-access error and no violation. The sign-off stage runs the hit benches of the three latches and the kit's latch at tt and ss, and the planted MP3 fault, and CI prints their ngspice runs and core-seconds.
+
+CI must end within 60 minutes on two cores, so its budget is kept in core-minutes. The signoff run of 2026-12-20 took 18.4 core-minutes: the drawn checks about one, the hit benches about ten (each bench 75 to 155 core-seconds a corner), and the fault, which reruns the hit benches on a clean copy and the HiPeR bench on the faulted one, about seven. With install (0.6 minutes), unit tests (1.5), cells (0.6) and access (3) that is about 15 minutes on two cores. The characteriser, still to come, must fit in the rest.
 
 ## Repository
 
@@ -51,12 +54,12 @@ The Python packages are klayout, numpy, scipy, matplotlib and pytest. `make` ins
 | Makefile | the targets above |
 | pyproject.toml | package `gavrel` and its five dependencies |
 | .ci/run | the CI script |
-| gavrel/ | tech (rule table, layer map), circuits (families as data: hiper, hipercg, dice), spice (the ngspice runner), netlist (schematic writer), layout (template, placer, placement search, router, drawing, LEF and pin access, OpenROAD array), benches (write check and dominance), views (the manual's tables), cli |
+| gavrel/ | tech (rule table, layer map), circuits (families as data: hiper, hipercg, dice), spice (the ngspice runner), netlist (schematic writer), layout (template, placer, placement search, router, drawing, LEF and pin access, OpenROAD array), benches (write check, dominance and hits), views (the manual's tables), cli |
 | cells/ | the size sets, one TOML file a cell, and beside each its committed row order (`<cell>.order.toml`, written by `make place`) |
 | lib/ | committed views: lib/spice (schematics) and lib/lef |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the library manual, its generated tables (doc/tables, doc/ratios.rst) and the design review table |
-| tests/ | unit tests, and tests/cases for inputs that the project writes: hand-written placements of the router's tests (routing/), planted LEF files of the access array (access/), and the schematic probes of the second review, run outside CI (review/) |
+| doc/ | the library manual, its generated tables (doc/tables, doc/ratios.rst, doc/hits.rst) and the design review table |
+| tests/ | unit tests, and tests/cases for inputs that the project writes: hand-written placements of the router's tests (routing/), planted LEF files of the access array (access/), and the schematic probes of the second review, run outside CI (review/); tests/faults for the planted faults that signoff's faults check applies |
 | build/ | everything built, never committed |
 
-Planned and not present yet: the hit, held-clock, delay and energy benches, the characterise and loop modules of gavrel/, the bench decks in benches/, Liberty and Verilog under lib/, the routed block in block/, the cell datasheets in doc/cells/, and tests/fixtures and tests/faults.
+Planned and not present yet: the held-clock, delay and energy benches, the characterise and loop modules of gavrel/, the bench decks in benches/, Liberty and Verilog under lib/, the routed block in block/, the cell datasheets in doc/cells/, and tests/fixtures.
