@@ -11,6 +11,10 @@ SUPPLIES = ("1.08", "1.2", "1.32")
 TEMPERATURES = ("-40", "25", "125")
 LIMITS = Path("signoff/gavrel.limits.toml")
 
+# edges of the drive sources, and the load on Q, in every bench
+SLEW = 20e-12
+LOAD = 2e-15
+
 
 class BenchError(RuntimeError):
     pass

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from gavrel.spice import run
 
-from . import BenchError
+from . import LOAD, SLEW, BenchError
 
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 SUPPLIES = ("VDD", "VSS")
@@ -19,11 +19,9 @@ LATCH = 1e-9
 D_FLIP = 1.5e-9
 HIT = 2e-9
 OBSERVE = 20e-9
-SLEW = 20e-12
 FINE = 5e-12
 FINE_SPAN = 2e-9
 COARSE = 200e-12
-LOAD = 2e-15
 # the bisection stops at 2% or 0.2 fC, whichever is larger
 RELATIVE = 0.02
 ABSOLUTE = 0.2e-15

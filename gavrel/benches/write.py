@@ -8,17 +8,15 @@ import numpy as np
 
 from gavrel.spice import models, run
 
-from . import BenchError, Point, SUPPLIES, TEMPERATURES, points, sweep
+from . import LOAD, SLEW, BenchError, Point, points, sweep
 
 EDGE = 1e-9
-SLEW = 20e-12
 # half the period of the HiPeR paper's 500 MHz clock
 PHASE = 1e-9
 # latched time before the state is read
 HOLD = 2e-9
 STEP = 2e-12
 BAND = 0.1
-LOAD = 2e-15
 VALUES = {"rise": 1, "fall": 0}
 
 
