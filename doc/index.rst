@@ -463,12 +463,14 @@ netlist.
 Sign-off status
 ---------------
 
-The last ``signoff run signoff/gavrel.toml`` ended with this verdict::
+The last ``signoff run signoff/gavrel.toml`` in the working copy, on 2026-12-20, ended with this verdict::
 
-   SIGNOFF OPEN gavrel (not signed off): 8 passed; open: routed, logic, liberty, arcs, spec; not applicable: goals, faults
+   SIGNOFF OPEN gavrel (not signed off): 9 passed; open: routed, logic, liberty, arcs, spec; not applicable: goals
 
-The checks lock, drc, abutment, lvs, pex, lef, original and rebuilt pass for all three cells. The library is not
-signed off. In the same revision ``make access`` routed 1584 instances (each cell in four flips at seven offsets,
-among kit cells) with no violation and no pin-access error. The open checks fail on items that are listed, with
-their reasons, on ``signoff/pending``. These are the routed block, the Verilog models, the Liberty files and their
-arcs, and the specification's rows for benches that do not exist yet.
+The checks lock, drc, abutment, lvs, pex, lef, original, rebuilt and faults pass. In the spec check the rows that
+the hit benches judge pass at tt and ss: no upset in any of the three latches, and no int1_lost in the two HiPeR
+latches. The planted MP3 fault fails hiper_lat_int1_held, as it must. The library is not signed off. The open checks
+fail on items that are listed, with their reasons, on ``signoff/pending``. These are the routed block, the Verilog
+models, the Liberty files and their arcs, and the specification's rows whose cells or benches do not exist yet (the
+held-clock benches and the flip-flop). In the same revision ``make access`` routed 1584 instances (each cell in four
+flips at seven offsets, among kit cells) with no violation and no pin-access error.
