@@ -335,3 +335,28 @@ def test_classify_by_hand(held):
     assert not result.disturbed(VDD) and not result.upset(VDD)
     assert VDD - result.q_extreme == pytest.approx(charge / (CAPACITANCE + hits.LOAD), rel=0.1)
     assert math.isclose(result.int1a, 0.0) and math.isclose(result.int1b, 0.0)
+
+
+# planted waveforms on Q, each a step inside or outside a limit, judged through the bench's own measures
+
+@pytest.mark.parametrize("dip, end, disturbed, upset", [
+    (VDD / 2 + 0.01, VDD, False, False),
+    (VDD / 2 - 0.01, VDD, True, False),
+    (VDD / 2 - 0.3, VDD / 2 + 0.01, True, False),
+    (VDD / 2 - 0.3, VDD / 2 - 0.01, True, True),
+])
+def test_classify_planted_waveform(tmp_path, dip, end, disturbed, upset):
+    netlist = tmp_path / "wave.sp"
+    late = hits.HIT + hits.OBSERVE
+    netlist.write_text("\n".join([
+        f".subckt wave {' '.join(PORTS)}",
+        f"vq Q VSS pwl(0 {VDD:g} 3n {VDD:g} 3.2n {dip:g} 3.4n {VDD:g} 15n {VDD:g} 16n {end:g} {late + 1e-9:g} {end:g})",
+        "X1 Q VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u",
+        ".ends"]) + "\n")
+    control = hits.classify_control([0], 1, Q_MAX, False)
+    run(hits.deck(header(tmp_path), netlist, "wave", PORTS, 1, [HELD], VDD, TAU_COLLECT, TAU_TRACK, control),
+        tmp_path / "run")
+    found = hits.parse_results((tmp_path / "run" / "ngspice.log").read_text(), [HELD])[HELD]
+    assert found.q_extreme == pytest.approx(min(dip, end), abs=1e-3)
+    assert found.disturbed(VDD) is disturbed
+    assert found.upset(VDD) is upset
