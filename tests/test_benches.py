@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from gavrel.benches import SUPPLIES, BenchError, Point, corner_parameter, dominance, points, write
+from gavrel.benches import SUPPLIES, BenchError, Point, corner_names, corner_parameter, dominance, points, write
 from gavrel.circuits import build, hiper
 from gavrel.netlist.spice import schematic
 from gavrel.spice import models, run
@@ -326,3 +326,15 @@ def test_write_settle_of_rc(tmp_path):
         assert result.written, (result.point, result.value, result.faults)
         for net in family.WRITTEN:
             assert result.settle[net] == pytest.approx(expected, rel=0.02), (result.point, result.value, net)
+
+
+def test_corner_names(monkeypatch):
+    monkeypatch.chdir(REPOSITORY)
+    assert corner_names() == ("tt", "ss")
+
+
+def test_corner_names_without_corners(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "cells"\n')
+    with pytest.raises(BenchError, match="no named sign-off corners"):
+        corner_names(path)

@@ -19,14 +19,16 @@ def outcome(case, q_far, q_end, int1a=0.0, int1b=0.0):
     return hits.Outcome(case, Q_MAX, q_far, q_end, int1a, int1b)
 
 
-# classification of one case
-
-@pytest.mark.parametrize("stored, level, crossed", [
+# classification of one case: Q a step past half of vdd, or a step short of it, for each stored value
+LIMITS = [
     (1, VDD / 2 - STEP, True),
     (1, VDD / 2 + STEP, False),
     (0, VDD / 2 + STEP, True),
     (0, VDD / 2 - STEP, False),
-])
+]
+
+
+@pytest.mark.parametrize("stored, level, crossed", LIMITS)
 def test_disturbed_limit(stored, level, crossed):
     held = VDD * stored
     result = outcome(hits.Case("Q", "down" if stored else "up", stored), level, held)
@@ -34,12 +36,7 @@ def test_disturbed_limit(stored, level, crossed):
     assert result.upset(VDD) is False
 
 
-@pytest.mark.parametrize("stored, level, crossed", [
-    (1, VDD / 2 - STEP, True),
-    (1, VDD / 2 + STEP, False),
-    (0, VDD / 2 + STEP, True),
-    (0, VDD / 2 - STEP, False),
-])
+@pytest.mark.parametrize("stored, level, crossed", LIMITS)
 def test_upset_limit(stored, level, crossed):
     flipped = VDD * (1 - stored)
     result = outcome(hits.Case("Q", "down" if stored else "up", stored), flipped, level)
@@ -206,7 +203,7 @@ def test_measure_nothing_to_hit(tmp_path, monkeypatch, body):
 
     monkeypatch.setattr(hits, "run", quiet)
     with pytest.raises(BenchError):
-        hits.measure(tmp_path / "header.sp", netlist, "lat", PORTS, INPUTS, VDD, TAU_COLLECT, TAU_TRACK, Q_MAX,
+        hits.measure(tmp_path / "header.sp", netlist, "lat", VDD, TAU_COLLECT, TAU_TRACK, Q_MAX,
                      tmp_path / "bench", int1=True)
 
 
@@ -280,7 +277,7 @@ def header(folder):
 
 def test_measure_missing_netlist(tmp_path):
     with pytest.raises(BenchError, match="cannot read the netlist"):
-        hits.measure(tmp_path / "header.sp", tmp_path / "lat.sp", "lat", PORTS, INPUTS, VDD, TAU_COLLECT, TAU_TRACK,
+        hits.measure(tmp_path / "header.sp", tmp_path / "lat.sp", "lat", VDD, TAU_COLLECT, TAU_TRACK,
                      Q_MAX, tmp_path / "bench")
 
 
@@ -288,7 +285,7 @@ def test_measure_rejected_deck(tmp_path):
     netlist = tmp_path / "lat.sp"
     netlist.write_text(f".subckt lat {' '.join(PORTS)}\nX1 Q D VSS VSS sg13_lv_nmos w=xyz l=0.13u\n.ends\n")
     with pytest.raises((SpiceError, BenchError)):
-        hits.measure(header(tmp_path), netlist, "lat", PORTS, INPUTS, VDD, TAU_COLLECT, TAU_TRACK, Q_MAX,
+        hits.measure(header(tmp_path), netlist, "lat", VDD, TAU_COLLECT, TAU_TRACK, Q_MAX,
                      tmp_path / "bench")
 
 

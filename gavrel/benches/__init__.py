@@ -46,8 +46,7 @@ def sweep(body: list[str]) -> list[str]:
     return lines + ["  end", "end"]
 
 
-def corner_parameter(name: str, limits=LIMITS) -> float:
-    """A hit parameter of the specification, which must be the same at every sign-off corner."""
+def _sign_off_corners(limits) -> list[dict]:
     path = Path(limits)
     try:
         data = tomllib.loads(path.read_text())
@@ -55,9 +54,21 @@ def corner_parameter(name: str, limits=LIMITS) -> float:
         raise BenchError(f"cannot read the specification {path} ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise BenchError(f"specification {path} is not valid TOML ({error})") from None
+    corners = data.get("corner", [])
+    if not corners or any(not isinstance(corner.get("name"), str) for corner in corners):
+        raise BenchError(f"specification {path}: no named sign-off corners")
+    return corners
 
+
+def corner_names(limits=LIMITS) -> tuple[str, ...]:
+    return tuple(corner["name"] for corner in _sign_off_corners(limits))
+
+
+def corner_parameter(name: str, limits=LIMITS) -> float:
+    """A hit parameter of the specification, which must be the same at every sign-off corner."""
+    path = Path(limits)
     values = set()
-    for corner in data.get("corner", ()):
+    for corner in _sign_off_corners(limits):
         value = corner.get("params", {}).get(name)
         if not isinstance(value, (int, float)) or isinstance(value, bool):
             raise BenchError(f"specification {path}: corner {corner.get('name', '?')} has no number {name}")

@@ -6,12 +6,13 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from gavrel.circuits import KINDS
 from gavrel.spice import run
 
 from . import LOAD, SLEW, BenchError
 
-MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
-SUPPLIES = ("VDD", "VSS")
+MODELS = {model: kind for kind, (model, _) in KINDS.items()}
+SUPPLIES = tuple(bulk for _, bulk in KINDS.values())
 # an n+ diffusion collects electrons and pulls its net down, a p+ diffusion in the NWell collects holes
 DIRECTIONS = {"n": "down", "p": "up"}
 
@@ -281,16 +282,18 @@ def figures(report: Report, vdd: float, q_max: float, share: float | None) -> di
     return found
 
 
-def measure(header, netlist, cell: str, ports, inputs, vdd: float, tau_collect: float, tau_track: float,
-            q_max: float, folder, full=False, int1=False, clock: Clock = Clock()) -> Report:
+def measure(header, netlist, cell: str, vdd: float, tau_collect: float, tau_track: float, q_max: float, folder,
+            full=False, int1=False, clock: Clock = Clock()) -> Report:
     """Classify every case at q_max, then search the critical charge of the cases that disturb Q: all of them when
-    full, otherwise only those that disturb Q at or below the least charge found so far."""
+    full, otherwise only those that disturb Q at or below the least charge found so far. D and the clock are driven,
+    so they are not hit."""
     folder = Path(folder)
     try:
         text = Path(netlist).read_text()
     except OSError as error:
         raise BenchError(f"hits: cannot read the netlist {netlist} ({error.strerror})") from None
-    every = cases(text, cell, inputs)
+    ports = subckt(text, cell)[0]
+    every = cases(text, cell, ("D", clock.pin))
     report = Report(every)
 
     for stored in (0, 1):
