@@ -146,8 +146,11 @@ Each row is an ordered list of fingers, one gate column each, and neighbours sha
 nets allow. The two rows need not pair gate for gate: a column may hold gates of two nets or a gate in one row
 only, and a diffusion break in one row is an empty column there. The row orders are data, committed beside the
 size set as ``cells/<cell>.order.toml`` with the command that wrote them, and ``make cells`` routes only that
-order. An entry is a device name with the side of its source (``MN1:s``, source on the left) or drain
-(``MN1:d``), or ``-`` for an empty column.
+order. An entry names a device once, with the side of its source (``MN1:s``, source on the left) or drain
+(``MN1:d``), or is ``-`` for an empty column. It stands for every finger of the device, and the fingers alternate
+from the side written, so ``MP4:s`` with four fingers has the diffusions source, drain, source, drain, source from
+left to right and keeps its outer nets when the count changes by two. The entries at one index of the two rows
+form a group as wide as its wider entry, and the narrower row is padded with empty columns after its own fingers.
 
 ``make place`` writes the orders. It anneals the family's column pairs with seven fixed seeds and 20,000 moves
 each. A move swaps or moves two columns, exchanges the nMOS or pMOS devices of two columns, or turns the side

@@ -5,10 +5,12 @@ import pytest
 
 from gavrel.circuits import Cell, Device, build
 from gavrel.layout import search
-from gavrel.layout.placer import GAP
+from gavrel.layout.lef import flow_via
+from gavrel.layout.placer import GAP, expand, group
 from gavrel.layout.search import Candidate, Routed, SearchError, choose, measure, neighbours, paired, widen_breaks
 
-SIZES = Path(__file__).resolve().parent.parent / "cells" / "ga_hiper_lat_1.toml"
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+SIZES = CELLS / "ga_hiper_lat_1.toml"
 
 
 def cell_of(devices, columns=()):
@@ -49,6 +51,21 @@ def test_paired_rebuilds_the_family_order_of_hiper():
     assert sum(entry != GAP for entry in order["n"]) == sum(device.fingers for device in cell.devices
                                                              if device.kind == "n")
     assert len(order["n"]) == len(order["p"])
+
+
+@pytest.mark.parametrize("name", ["ga_hiper_lat_1", "ga_hipercg_lat_1", "ga_dice_lat_1"])
+def test_family_order_is_written_in_groups(name):
+    cell = build(CELLS / f"{name}.toml")
+    columns = paired(cell, cell.family.COLUMNS)
+    grouped = group(columns, {device.name: device.fingers for device in cell.devices})
+    assert expand(cell, grouped) == columns
+
+
+def test_routed_order_is_grouped(template):
+    cell = build(SIZES)
+    columns = search.widened(paired(cell, cell.family.COLUMNS), 1)
+    routed = search._route(cell, template, flow_via(), columns, search.PASSES)
+    assert len(routed.order["p"]) < len(columns["p"]) and expand(cell, routed.order) == columns
 
 
 def test_widen_breaks_adds_one_column_to_each_run():
@@ -162,6 +179,15 @@ def test_neighbours_are_one_move_away():
 
 # narrowing the empty columns
 
+def both(*columns):
+    """Two rows of single-finger devices numbered as given, '-' an empty column."""
+    return {row: [GAP if column == GAP else f"M{row.upper()}{column}:s" for column in columns] for row in ("n", "p")}
+
+
+TRIMMED = cell_of([Device(f"M{kind.upper()}{number}", kind, "Y", "A", "VSS" if kind == "n" else "VDD", 0.30, 1)
+                   for kind in ("n", "p") for number in (1, 2, 3)])
+
+
 def planted_trim(monkeypatch, order, narrowest, vias=0, tries=search.TRIMS):
     """trim() where an order routes while each run of empty columns is at least as wide as in narrowest."""
     calls = []
@@ -184,16 +210,12 @@ def planted_trim(monkeypatch, order, narrowest, vias=0, tries=search.TRIMS):
 
     monkeypatch.setattr(search, "_route", route)
     start = Routed(order, 10, 1.0, 0, len(order["n"]))
-    return search.trim(None, None, None, start, 10, tries), calls
-
-
-def both(row):
-    return {"n": row, "p": row}
+    return search.trim(TRIMMED, None, None, start, 10, tries), calls
 
 
 def test_trim_narrows_every_run_to_what_routes(monkeypatch):
-    order = both(["A", GAP, GAP, GAP, GAP, "B", GAP, GAP, GAP, "C"])
-    narrowest = both(["A", GAP, GAP, "B", GAP, "C"])
+    order = both(1, GAP, GAP, GAP, GAP, 2, GAP, GAP, GAP, 3)
+    narrowest = both(1, GAP, GAP, 2, GAP, 3)
     result, calls = planted_trim(monkeypatch, order, narrowest)
     assert result.order == narrowest
     # two removals and a refusal in the first run, two removals in the second
@@ -201,12 +223,12 @@ def test_trim_narrows_every_run_to_what_routes(monkeypatch):
 
 
 def test_trim_keeps_an_order_with_more_via1(monkeypatch):
-    order = both(["A", GAP, GAP, "B"])
-    result, _ = planted_trim(monkeypatch, order, both(["A", GAP, "B"]), vias=1)
+    order = both(1, GAP, GAP, 2)
+    result, _ = planted_trim(monkeypatch, order, both(1, GAP, 2), vias=1)
     assert result.order == order
 
 
 def test_trim_stops_at_its_tries(monkeypatch):
-    order = both(["A", GAP, GAP, GAP, GAP, "B"])
-    result, calls = planted_trim(monkeypatch, order, both(["A", GAP, "B"]), tries=2)
-    assert len(calls) == 2 and result.order == both(["A", GAP, GAP, "B"])
+    order = both(1, GAP, GAP, GAP, GAP, 2)
+    result, calls = planted_trim(monkeypatch, order, both(1, GAP, 2), tries=2)
+    assert len(calls) == 2 and result.order == both(1, GAP, GAP, 2)

@@ -1,4 +1,5 @@
 import tomllib
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -115,21 +116,21 @@ class Placement:
                 boxes.append((row, slot, (edges[0], bottom, edges[1], top)))
         return boxes
 
+    def columns(self):
+        """Per-column rows, one entry a finger with the side of its source or drain that is on its left."""
+        return {row: [GAP if slot.row(row) is None else f"{slot.row(row).device}:{_side(slot.row(row))}"
+                      for slot in self.slots] for row in ROWS}
+
     def order(self):
         """The row orders of this placement, as the committed order file holds them."""
-        rows = {}
-        for row in ROWS:
-            entries = []
-            for slot in self.slots:
-                finger = slot.row(row)
-                entries.append(GAP if finger is None else f"{finger.device}:{_side(finger)}")
-            while entries and entries[-1] == GAP:
-                entries.pop()
-            rows[row] = entries
-        return rows
+        fingers = Counter(slot.row(row).device for slot in self.slots for row in ROWS if slot.row(row))
+        return group(self.columns(), fingers)
 
 
 def _side(finger):
+    # a device whose source and drain share a net has no side of its own, so its fingers alternate by place
+    if finger.left == finger.right:
+        return "s" if finger.index % 2 == 0 else "d"
     return "s" if finger.left == finger.source else "d"
 
 
@@ -159,19 +160,119 @@ def parse_entry(entry):
     return name, side
 
 
+def _check_rows(order):
+    if set(order) != set(ROWS):
+        raise PlacementError(f"an order needs exactly the rows n and p, not {sorted(order)}")
+
+
+def fingers_of(name, side, count):
+    """The per-column entries of one device, the first finger turned as written and the others alternating."""
+    other = "d" if side == "s" else "s"
+    return [f"{name}:{side if index % 2 == 0 else other}" for index in range(count)]
+
+
+def expand(cell, order):
+    """Per-column rows of a committed order.
+
+    The entries at one index of the two rows form a group as wide as its wider entry, and the narrower row is
+    padded with empty columns after its own fingers.
+    """
+    devices = {device.name: device for device in cell.devices}
+    _check_rows(order)
+    named = set()
+    for row in ROWS:
+        for entry in order[row]:
+            parsed = parse_entry(entry)
+            if parsed is None:
+                continue
+            name = parsed[0]
+            if name not in devices:
+                raise PlacementError(f"the order names {name}, which the cell lacks")
+            if devices[name].kind != row:
+                raise PlacementError(f"{name} is a {devices[name].kind}MOS device in the {row}MOS row")
+            if name in named:
+                raise PlacementError(f"the order names {name} twice, and one entry stands for all its fingers")
+            named.add(name)
+
+    length = max(len(order[row]) for row in ROWS)
+    rows = {row: list(order[row]) + [GAP] * (length - len(order[row])) for row in ROWS}
+    columns = {row: [] for row in ROWS}
+    for index in range(length):
+        parts = {}
+        for row in ROWS:
+            parsed = parse_entry(rows[row][index])
+            parts[row] = [GAP] if parsed is None else fingers_of(*parsed, devices[parsed[0]].fingers)
+        width = max(len(part) for part in parts.values())
+        for row in ROWS:
+            columns[row] += parts[row] + [GAP] * (width - len(parts[row]))
+    return columns
+
+
+def _shown(entry):
+    return "nothing" if entry is None else "an empty column" if entry == GAP else entry
+
+
+def group(columns, fingers):
+    """The committed form of per-column rows, given the finger count of each device.
+
+    Each device's run of fingers becomes one entry, and the empty columns that pad the narrower row of a group
+    are taken into it.
+    """
+    _check_rows(columns)
+    length = max(len(columns[row]) for row in ROWS)
+    rows = {row: list(columns[row]) + [GAP] * (length - len(columns[row])) for row in ROWS}
+    order = {row: [] for row in ROWS}
+    seen = set()
+    start = 0
+    while start < length:
+        heads = {}
+        for row in ROWS:
+            entry = rows[row][start]
+            parsed = parse_entry(entry)
+            if parsed is None:
+                heads[row] = (entry, [GAP])
+                continue
+            if parsed[0] in seen:
+                raise PlacementError(f"gate column {start + 1} of {length}: the fingers of {parsed[0]} stand apart")
+            seen.add(parsed[0])
+            heads[row] = (entry, fingers_of(*parsed, fingers[parsed[0]]))
+        width = max(len(part) for _, part in heads.values())
+        for row in ROWS:
+            entry, part = heads[row]
+            wanted = part + [GAP] * (width - len(part))
+            found = rows[row][start:start + width] + [None] * width
+            for offset, (have, need) in enumerate(zip(found, wanted)):
+                if have != need:
+                    raise PlacementError(
+                        f"gate column {start + offset + 1} of {length}: the {row}MOS row holds {_shown(have)} "
+                        f"where the group of {heads['n'][0]} and {heads['p'][0]} needs {_shown(need)}")
+            order[row].append(entry)
+        start += width
+
+    for row in ROWS:
+        while order[row] and order[row][-1] == GAP:
+            order[row].pop()
+    return order
+
+
 def place(cell, template, order):
-    """Lay the fingers of each row in the committed order, one gate column each, and check the shared diffusions."""
+    """Expand the committed order into gate columns and lay the fingers there."""
+    return place_columns(cell, template, expand(cell, order))
+
+
+def place_columns(cell, template, columns):
+    """Lay the fingers of each row one gate column each, as the per-column rows give them, and check the shared
+    diffusions."""
     devices = {device.name: device for device in cell.devices}
     for device in cell.devices:
         check_width(device, template)
-    if set(order) != set(ROWS):
-        raise PlacementError(f"an order needs exactly the rows n and p, not {sorted(order)}")
+    _check_rows(columns)
 
     rows = {}
     counted = {name: 0 for name in devices}
     for row in ROWS:
         fingers = []
-        for entry in order[row]:
+        for entry in columns[row]:
             parsed = parse_entry(entry)
             if parsed is None:
                 fingers.append(None)
@@ -184,7 +285,7 @@ def place(cell, template, order):
                 raise PlacementError(f"{name} is a {device.kind}MOS device in the {row}MOS row")
             left, right = (device.source, device.drain) if side == "s" else (device.drain, device.source)
             fingers.append(Finger(name, device.kind, counted[name], left, right, device.gate,
-                                        nm(device.width, template.grid), device.source))
+                                  nm(device.width, template.grid), device.source))
             counted[name] += 1
         rows[row] = fingers
 

@@ -4,7 +4,7 @@ import random
 from dataclasses import dataclass
 
 from gavrel.layout.lef import flow_via
-from gavrel.layout.placer import GAP, ROWS, SUPPLIES, PlacementError, place
+from gavrel.layout.placer import GAP, ROWS, SUPPLIES, PlacementError, expand, group, place
 from gavrel.layout.router import Grid, Router, RoutingError
 
 SEED = 1
@@ -76,10 +76,12 @@ def paired(cell, columns, prefer=None):
         for index in range(count):
             skeleton.append(tuple((device, index) if device and index < device.fingers else None for device in pair))
 
+    def turned(item, side):
+        return side if item[1] % 2 == 0 else ("d" if side == "s" else "s")
+
     def ends(item, side):
-        device, index = item
-        flipped = side if index % 2 == 0 else ("d" if side == "s" else "s")
-        return (device.source, device.drain) if flipped == "s" else (device.drain, device.source)
+        device = item[0]
+        return (device.source, device.drain) if turned(item, side) == "s" else (device.drain, device.source)
 
     # states: the sides chosen so far and their breaks; only the devices still open matter for what follows
     states = {(): 0}
@@ -112,12 +114,11 @@ def paired(cell, columns, prefer=None):
         if last and any(a and b and a[1] != b[0] for a, b in zip(last, here)):
             for row in ROWS:
                 order[row].append(GAP)
-        for row, item, sides in zip(ROWS, slot, here):
+        for row, item in zip(ROWS, slot):
             if item is None:
                 order[row].append(GAP)
             else:
-                device, index = item
-                order[row].append(f"{device.name}:{'s' if sides[0] == device.source else 'd'}")
+                order[row].append(f"{item[0].name}:{turned(item, pick[item[0].name])}")
         last = here
     return order
 
@@ -269,8 +270,9 @@ def routed_cost(grid, routes):
                for route in routes.values() for a, b in route.edges)
 
 
-def _route(cell, template, access, order, passes, widenings=0):
-    placement = place(cell, template, order)
+def _route(cell, template, access, columns, passes, widenings=0):
+    fingers = {device.name: device.fingers for device in cell.devices}
+    placement = place(cell, template, group(columns, fingers))
     grid = Grid(placement, access)
     routes, used = Router(grid).run(passes)
     vias = sum(1 for route in routes.values() for key in route.resources if key[0] == "via")
@@ -329,9 +331,9 @@ def trim(cell, template, access, routed, passes, tries=TRIMS):
     of tries at most. A run keeps one column, and any column of a run gives the same order."""
     index = 1
     while tries > 0:
-        order = routed.order
-        length = max(len(order[row]) for row in ROWS)
-        rows = {row: list(order[row]) + [GAP] * (length - len(order[row])) for row in ROWS}
+        columns = expand(cell, routed.order)
+        length = max(len(columns[row]) for row in ROWS)
+        rows = {row: list(columns[row]) + [GAP] * (length - len(columns[row])) for row in ROWS}
         empty = [all(rows[row][column] == GAP for row in ROWS) for column in range(length)]
         while index < length - 1 and not (empty[index] and empty[index + 1]):
             index += 1

@@ -55,7 +55,7 @@ CI must end within 60 minutes on two cores, so its budget is kept in core-minute
 | pyproject.toml | package `gavrel` and its five dependencies |
 | .ci/run | the CI script |
 | gavrel/ | tech (rule table, layer map), circuits (families as data: hiper, hipercg, dice), spice (the ngspice runner), netlist (schematic writer), layout (template, placer, placement search, router, drawing, LEF and pin access, OpenROAD array), benches (write check, dominance and hits), views (the manual's tables), cli |
-| cells/ | the size sets, one TOML file a cell, and beside each its committed row order (`<cell>.order.toml`, written by `make place`) |
+| cells/ | the size sets, one TOML file a cell, and beside each its committed row order (`<cell>.order.toml`, written by `make place`). An entry such as `MP4:s` stands for every finger of MP4, their sources and drains alternating from the side written, and the entries at one index of the n and p rows share a group of gate columns as wide as the wider entry. |
 | lib/ | committed views: lib/spice (schematics) and lib/lef |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the library manual, its generated tables (doc/tables, doc/ratios.rst, doc/hits.rst) and the design review table |
