@@ -1,5 +1,5 @@
-import dataclasses
 import functools
+import tomllib
 from pathlib import Path
 from types import ModuleType
 
@@ -8,10 +8,11 @@ import pytest
 
 from gavrel.circuits import Cell, Device, build
 from gavrel.layout import generate
-from gavrel.layout.placer import (FINGERS, GAP, PlacementError, load_order, order_path, parse_entry, place,
-                                  write_order)
+from gavrel.layout.placer import (FINGERS, GAP, PlacementError, expand, fingers_of, load_order, order_path, parse_entry,
+                                  place, place_columns, write_order)
 from gavrel.layout.router import Router
-from gavrel.layout import cell as cell_module
+from gavrel.layout import compact as compact_module
+from gavrel.layout.compact import violations
 from gavrel.layout.lef import LefError
 from gavrel.layout.template import USED, TemplateError, build_template, poly_contacts_clear
 from gavrel.tech import load_layers, load_rules
@@ -40,9 +41,8 @@ def inverter(n_width=0.30, p_width=0.60, fingers=1):
                       Device("MP", "p", "Y", "A", "VDD", p_width, fingers)])
 
 
-def inverter_order(fingers=1):
-    sides = ["s", "d"] * fingers
-    return {"n": [f"MN:{side}" for side in sides[:fingers]], "p": [f"MP:{side}" for side in sides[:fingers]]}
+def inverter_order():
+    return {"n": ["MN:s"], "p": ["MP:s"]}
 
 
 # template
@@ -154,9 +154,9 @@ def test_long_gate_table_meets_the_pad_to_gate_limit(tmp_path):
 
 # row limits in the size-set loader
 
-def sized(tmp_path, device, width):
+def sized(tmp_path, device, width, fingers=1):
     text = SIZES.read_text()
-    lines = [f"{device} = {{ width = {width}, fingers = 1 }}" if line.startswith(f"{device} =") else line
+    lines = [f"{device} = {{ width = {width}, fingers = {fingers} }}" if line.startswith(f"{device} =") else line
              for line in text.splitlines()]
     path = tmp_path / "ga_hiper_lat_1.toml"
     path.write_text("\n".join(lines) + "\n")
@@ -171,7 +171,7 @@ def test_finger_at_the_row_limit_is_drawn(tmp_path, template, device, kind):
     placement = generated.placement
     slot = next(index for index, entry in enumerate(placement.slots)
                 if entry.row(kind) is not None and entry.row(kind).device == device)
-    x = placement.gate_x(slot)
+    x = generated.x(("gate", kind, slot))
     band = (0, template.well_edge) if kind == "n" else (template.well_edge, template.height)
     gate = (layer_region(generated, "GatPoly.drawing") & layer_region(generated, "Activ.drawing")
             & db.Region(db.Box(x - 1, band[0], x + 1, band[1]))).merged()
@@ -203,14 +203,14 @@ def test_least_width(template):
 
 def test_fingers_at_the_range_edge(template):
     count = FINGERS.stop - 1
-    placement = place(inverter(fingers=count), template, inverter_order(count))
+    placement = place(inverter(fingers=count), template, inverter_order())
     assert sum(slot.n is not None for slot in placement.slots) == count
 
 
 @pytest.mark.parametrize("fingers", [0, FINGERS.stop])
 def test_fingers_outside_the_range(template, fingers):
     with pytest.raises(PlacementError, match="fingers"):
-        place(inverter(fingers=fingers), template, inverter_order(max(fingers, 1)))
+        place(inverter(fingers=fingers), template, inverter_order())
 
 
 # orders
@@ -285,8 +285,68 @@ def test_order_round_trip(tmp_path, hiper, template, committed):
     placement = place(hiper, template, committed)
     path = tmp_path / "ga_hiper_lat_1.order.toml"
     write_order(path, hiper.name, placement.order(), "written by a test")
-    assert load_order(path, hiper.name) == placement.order()
-    assert place(hiper, template, load_order(path, hiper.name)).order() == placement.order()
+    assert load_order(path, hiper.name) == placement.order() == committed
+    assert place(hiper, template, load_order(path, hiper.name)).columns() == placement.columns()
+
+
+# one entry a device
+
+@pytest.mark.parametrize("count", [1, 2, 3, 4])
+def test_entry_alternates_its_fingers(template, count):
+    placement = place(inverter(fingers=count), template, {"n": ["MN:d"], "p": ["MP:s"]})
+    assert placement.columns() == {"n": ["MN:d", "MN:s", "MN:d", "MN:s"][:count],
+                                   "p": ["MP:s", "MP:d", "MP:s", "MP:d"][:count]}
+    assert [slot.n.left for slot in placement.slots] == ["Y", "VSS", "Y", "VSS"][:count]
+
+
+def test_narrower_row_is_padded_in_its_group(template):
+    cell = tiny_cell([Device("MN1", "n", "Y", "A", "VSS", 0.30, 1), Device("MN2", "n", "Y", "B", "VSS", 0.30, 1),
+                      Device("MP1", "p", "Y", "A", "VDD", 0.60, 3), Device("MP2", "p", "VDD", "B", "Y", 0.60, 1)])
+    order = {"n": ["MN1:s", "MN2:s"], "p": ["MP1:s", "MP2:s"]}
+    placement = place(cell, template, order)
+    assert placement.columns() == {"n": ["MN1:s", GAP, GAP, "MN2:s"], "p": ["MP1:s", "MP1:d", "MP1:s", "MP2:s"]}
+    assert placement.order() == order
+
+
+def test_device_named_twice(template):
+    with pytest.raises(PlacementError, match="names MN twice"):
+        place(inverter(fingers=2), template, {"n": ["MN:s", "MN:d"], "p": ["MP:s"]})
+
+
+def test_columns_that_are_no_groups(template):
+    # the two fingers of MP1 stand over MN1 and MN2
+    cell = tiny_cell([Device("MN1", "n", "x", "A", "VSS", 0.30, 1), Device("MN2", "n", "Y", "B", "x", 0.30, 1),
+                      Device("MP1", "p", "Y", "A", "VDD", 0.60, 2)])
+    placement = place_columns(cell, template, {"n": ["MN1:s", "MN2:s"], "p": ["MP1:s", "MP1:d"]})
+    with pytest.raises(PlacementError, match="gate column 2 of 2: the nMOS row holds MN2:s"):
+        placement.order()
+
+
+@pytest.mark.parametrize("name", ["ga_hiper_lat_1", "ga_hipercg_lat_1", "ga_dice_lat_1"])
+def test_committed_order_keeps_its_columns(name):
+    cell = build(REPOSITORY / "cells" / f"{name}.toml")
+    before = tomllib.loads((REPOSITORY / "tests" / "cases" / "orders" / f"{name}.toml").read_text())
+    now = load_order(order_path(REPOSITORY / "cells" / f"{name}.toml"), name)
+    assert expand(cell, now) == {row: before[row] for row in ("n", "p")}
+
+
+def test_four_fingers_of_mp4_widen_their_group(tmp_path, template, hiper, committed):
+    wider = build(sized(tmp_path, "MP4", 0.60, fingers=4), template.finger_limits())
+    before = place(hiper, template, committed).columns()
+    placement = place(wider, template, committed)
+    after = placement.columns()
+    start = before["p"].index("MP4:s")
+    assert after["p"][start:start + 4] == fingers_of("MP4", "s", 4)
+    assert after["n"][start:start + 4] == [before["n"][start], GAP, GAP, GAP]
+    for row in ("n", "p"):
+        assert after[row][:start] == before[row][:start]
+        assert after[row][start + 4:] == before[row][start + 2:]
+
+    # it routes and compacts in the committed order
+    generated = generate(wider, committed)
+    assert generated.placement.columns() == after
+    assert generated.compaction.width <= placement.width
+    assert not violations(generated.compaction.constraints, generated.compaction.x)
 
 
 @pytest.mark.parametrize("text, reason", [
@@ -329,8 +389,8 @@ def test_gates_of_every_device(drawn, rules, template):
         band = (0, template.well_edge) if row == "n" else (template.well_edge, template.height)
         window = db.Region()
         for slot in slots:
-            x = placement.gate_x(slot)
-            window.insert(db.Box(x - template.half, band[0], x + template.half, band[1]))
+            x = drawn.x(("gate", row, slot))
+            window.insert(db.Box(x - template.gate_half, band[0], x + template.gate_half, band[1]))
         pieces = list((gates & window).each())
         assert len(pieces) == device.fingers, device.name
         for polygon in pieces:
@@ -343,8 +403,8 @@ def test_gates_of_every_device(drawn, rules, template):
 
 
 def test_cell_frame(drawn):
-    width = drawn.placement.width
-    assert width % 480 == 0
+    width = drawn.compaction.width
+    assert width % 480 == 0 and width <= drawn.placement.width
     boundary = layer_region(drawn, "prBoundary.boundary").merged()
     assert boundary.count() == 1
     assert boundary.bbox() == db.Box(0, 0, width, 3780)
@@ -431,10 +491,8 @@ def test_metal2_is_listed_with_the_nets_that_use_it(drawn):
 
 
 def test_generated_pin_that_one_track_reaches_is_refused(monkeypatch):
-    # pin runs one position shorter than the template's leave D to one Metal2 track at the worst offset
-    built = cell_module.build_template
-    monkeypatch.setattr(cell_module, "build_template",
-                        lambda rules: dataclasses.replace(built(rules), pin_positions=built(rules).pin_positions - 1))
+    # pin runs compacted to the length of one Metal2 track at every offset leave a pin to one track
+    monkeypatch.setattr(compact_module, "PIN_ACCESS", 1)
     cell = build(SIZES)
-    with pytest.raises(LefError, match="pin D: 1 Metal2 tracks reach it, fewer than 2"):
+    with pytest.raises(LefError, match=r"pin \w+: 1 Metal2 tracks reach it, fewer than 2"):
         generate(cell, load_order(order_path(SIZES), cell.name))

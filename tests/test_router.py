@@ -1,3 +1,4 @@
+import copy
 import tomllib
 from pathlib import Path
 from types import ModuleType
@@ -9,6 +10,7 @@ from gavrel.layout.lef import flow_via
 from gavrel.layout.placer import place
 from gavrel.layout.router import Grid, Router, RoutingError, route
 from gavrel.layout.search import measure
+from gavrel.layout.template import nm, up
 
 CASES = Path(__file__).resolve().parent / "cases" / "routing"
 PASSES = 120
@@ -124,3 +126,26 @@ def test_via_landing_blocks_the_neighbouring_tracks(stack_grid):
 def test_conflicts_are_symmetric(stack_grid):
     matrix = stack_grid.conflicts
     assert (matrix != matrix.T).nnz == 0
+
+
+# vias near the cell edge: the landing keeps half of M1.b from each side edge
+
+def via_columns(grid):
+    found = set()
+    for tail, head in grid.edges:
+        first, second = grid.node_keys[tail], grid.node_keys[head]
+        if first[0] == "m1" and second[0] == "m2":
+            found.add(first[1])
+    return found
+
+
+@pytest.mark.parametrize("step, reached", [(0, True), (-5, False)])
+def test_via_at_the_edge_margin(template, access, step, reached):
+    placement = copy.copy(placed("over_diffusion", template))
+    along = template.via + 2 * nm(template.rules["V1.c1"], template.grid)
+    margin = up(nm(template.rules["M1.b"], template.grid) / 2, template.grid)
+    placement.origin = margin + along // 2 + step
+    assert (0 in via_columns(Grid(placement, access))) is reached
+    last = placement.positions - 1
+    placement.origin = placement.width - margin - along // 2 - last * template.half - step
+    assert (last in via_columns(Grid(placement, access))) is reached

@@ -21,10 +21,20 @@ class Generated:
     routes: dict
     passes: int
     route_seconds: float
+    sketch: object
+    compaction: object
 
     @property
     def width_um(self):
+        return self.compaction.width * self.layout.dbu
+
+    @property
+    def routed_width_um(self):
         return self.placement.width * self.layout.dbu
+
+    def x(self, key):
+        """Compacted x of a routed position, such as ("gate", "n", slot) or ("sd", "p", position)."""
+        return self.compaction.x[self.sketch.places[key]]
 
     @property
     def height_um(self):
@@ -41,7 +51,7 @@ class Generated:
 
 
 def generate(cell, order, kit="ihp-sg13g2"):
-    """Place in the committed order, route, draw, and write the LEF from the drawing."""
+    """Place in the committed order, route, compact, draw, and write the LEF from the drawing."""
     rules = load_rules(kit)
     layers = load_layers(kit)
     template = build_template(rules)
@@ -50,7 +60,7 @@ def generate(cell, order, kit="ihp-sg13g2"):
     start = time.process_time()
     grid, routes, passes = route(placement, via)
     seconds = time.process_time() - start
-    canvas = draw_cell(cell.name, placement, grid, routes, layers)
+    canvas, sketch, compaction = draw_cell(cell.name, placement, grid, routes, layers, via)
     family = cell.family
 
     # the nets of the pin shapes are extracted once for the abstract and the access check
@@ -60,4 +70,4 @@ def generate(cell, order, kit="ihp-sg13g2"):
         reached = access_points(canvas.layout, canvas.cell, layers, rules, net, via, pieces)
         if reached < PIN_ACCESS:
             raise LefError(f"{cell.name} pin {net}: {reached} Metal2 tracks reach it, fewer than {PIN_ACCESS}")
-    return Generated(canvas.layout, canvas.cell, lef, placement, grid, routes, passes, seconds)
+    return Generated(canvas.layout, canvas.cell, lef, placement, grid, routes, passes, seconds, sketch, compaction)
