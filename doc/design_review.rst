@@ -470,3 +470,71 @@ or a count with no test at its edge, and each now has one that fails on the chan
      - low
      - A test runs two decks and expects the count to grow by two.
      - tests/test_spice.py::test_each_run_is_counted_once
+
+
+Review of compaction and the held-clock, spacing, dominance and write benches
+-----------------------------------------------------------------------------
+
+The plan was changed after the three latches were drawn on the whole-cell grid at 1.8 to 2.9 times the area of
+sg13g2_dlhq_1. Routed cells are compacted in x, dominance and the write check become gates on the extracted
+netlists, and the held-clock and double-hit benches were written out. One review of the changed plan against the
+requirements found five faults, and the plan was fixed for each. Compaction and the order entries are built, and
+the other three rows stay open until the benches and the loop that they concern exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - CP-1
+     - Compaction lets other nets into the Via1 landings beside a pin run. A wire on the next track is 0.20 um
+       from a 0.16 um run, so no M1.b constraint joins them, but only 0.175 um from the block router's 0.21 um
+       landing. Pin Q of ga_hiper_lat_1 as routed on the grid kept 2 Metal2 tracks, and the neighbouring wire moved
+       0.16 um left would leave 1 while the cell stays clean in the kit's DRC.
+     - high
+     - Each pin run carries a landing band (its length, the landing's 0.21 um height, centred on the track) that
+       the compactor takes as Metal1 of the pin's net, and the landing's Metal2 likewise. The run keeps two
+       Metal2 pitches and the landing's length. The access check runs on the compacted cell in every build.
+     - tests/test_compact.py::test_landing_band_keeps_the_next_track_clear and the planted pair without the band,
+       the pin-run pair, tests/test_layout.py::test_generated_pin_that_one_track_reaches_is_refused, the access
+       check of every build, and ``make access`` in CI.
+   * - CP-2
+     - The held-clock bench had cases only where int2 and int3 stay flipped with Q right, which a correct HiPeR-CG
+       never gives, so ``undriven`` printed 0 from zero runs. A 20 ns watch is also shorter than the 72 to 102 ns
+       that 100 nA takes to move an extracted ``qint`` by half of vdd.
+     - high
+     - Every q_max hit on int2 and int3 is always a case, the bench fails with no case, and the watch is at least
+       three times C vdd / (2 i_test) from the extracted ``qint`` capacitance.
+     - Open. The held-clock benches of the Release 1 proof will cover it.
+   * - CP-3
+     - The new benches did not fit the budget: every direction combination of a double hit gives about 52
+       core-minutes, the float cross-check over 100 us about two core-hours, and a 45-point bench run at both
+       corners counts its points twice.
+     - high
+     - Each net of a pair is hit only toward the rail opposite its stored level, a flip-flop pairs only the nets of
+       the latch that holds, the cross-check is one case at ss ended at Q's first crossing, and the 45 points are
+       split between the corners.
+     - Open. The held-clock, dominance, write and double-hit benches will cover it with their measured run counts,
+       and the budget's recount stays on signoff/pending (plan:budget:two_cores).
+   * - CP-4
+     - A committed order listed every finger, so a grid point with MP4 of ga_hiper_lat_1 as 3 fingers instead of 2
+       failed with "the order places the wrong number of fingers of MP4", and an odd change moves the nets of the
+       device's outer diffusions.
+     - medium
+     - An entry names a device once and expands to its finger count, sources and drains alternating from the side
+       written, and the entries at one index of the two rows form a group of columns as wide as the wider one. The
+       loop's grid is to change a finger count only in steps of two.
+     - tests/test_layout.py::test_four_fingers_of_mp4_widen_their_group (ga_hiper_lat_1 with MP4 at 4 fingers
+       places, routes and compacts in the committed order), the expansion and grouping tests beside it, and
+       test_committed_order_keeps_its_columns, which holds the three committed orders to their previous columns.
+   * - CP-5
+     - The loop accepted dominance and the write check on the schematic. ga_hipercg_lat_1 writes ``qint`` in 554 ps
+       of its 1 ns phase there, and extraction adds 7.7 fF to a node of 7 to 10 fF.
+     - high
+     - The loop runs both benches on each point's extracted netlist, and the schematic run may only screen.
+     - Open. The dominance and write benches on the extracted netlists of the Release 1 proof, and the sizing loop
+       of Release 2, will cover it.

@@ -4,9 +4,10 @@ Gavrel library manual
 Gavrel is a library of soft-error hardened latches and flip-flops for IHP SG13G2. Its cells abut the kit's
 sg13g2_stdcell cells, so they can be placed in the same rows. Every cell is built from one description, a
 circuit family and a size set (``cells/<cell>.toml``). The schematic and the layout are both generated from the
-family's device list, so the schematic is never derived from the layout. The layout is drawn with klayout.db on a
-fixed template from a table of the kit's design rules (``gavrel/tech/sg13g2_rules.csv``), and the LEF is written
-from the drawn shapes. No PCell is used and no kit cell is read or copied.
+family's device list, so the schematic is never derived from the layout. The devices are placed in a committed
+order, routed on a grid over the whole cell, and the routed cell is compacted in x under constraints computed from a
+table of the kit's design rules (``gavrel/tech/sg13g2_rules.csv``). The layout is drawn with klayout.db on a fixed
+template, and the LEF is written from the drawn shapes. No PCell is used and no kit cell is read or copied.
 
 All devices are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um, with the bulk tied to VSS and VDD.
 
@@ -36,7 +37,7 @@ Rows and wells
      - the kit's CoreSite width
    * - width
      - a multiple of the site
-     - the gate columns of the longer row and the edge margin, rounded up to whole sites
+     - the least width of the compacted cell, rounded up to whole sites
    * - rails
      - Metal1, 0.44 um wide, centred on y = 0 (VSS) and y = 3.78 (VDD), full width
      - the kit cells' VDD and VSS pins
@@ -69,8 +70,9 @@ Rows and wells
      - 0.51 um, with a source or drain position every 0.255 um
      - Gat.a (0.13 um) plus twice Cnt.f (0.11 um) plus Cnt.a (0.16 um)
    * - edge margin
-     - 0.255 um at least from a side edge to the first source or drain position
-     - half of Act.b beyond the diffusion end
+     - half of each layer's space from a side edge to its nearest shape (0.105 um for Activ, 0.09 um for GatPoly,
+       Cont and Metal1), so that any two cells abut
+     - Act.b, Gat.b, Cnt.b, M1.b, V1.b and M2.b, halved and rounded up to the grid
 
 The outer edges of both device rows are fixed, and a wider finger moves only the inner edge toward the middle of the
 cell. So a row order stays valid when the widths change within the row limits, which the size-set loader enforces:
@@ -166,6 +168,15 @@ columns, then the least wire cost is kept. It is improved by single moves (a dev
 columns swapped or re-paired) while a move routes better, up to six steps, and its empty columns are narrowed
 while it still routes. Every route in the search is limited to 120 passes.
 
+Compaction
+~~~~~~~~~~
+
+The routed cell is compacted in x before it is drawn. Every group of routed positions that must stay in one column
+becomes a variable, every rule of the drawing becomes a difference constraint between two variables, and the least
+solution, rounded up to whole sites, gives the cell's width. Wires along a track stretch and keep their order, so
+the nets and the routed topology do not change. A second pass shortens the wires within that width. The constraint
+kinds, the pin runs and the critical path of each cell are on the Compaction page (``doc/compaction.rst``).
+
 Layers
 ~~~~~~
 
@@ -232,11 +243,14 @@ sg13g2_inv_1 (0.74 um and 1.12 um).
 Size
 ~~~~
 
-The cell is 14.40 um by 3.78 um, which is 54.432 um2. It holds 26 devices in 27 gate columns of the committed
-order, written by ``make place``. It is routed in Metal1 and GatPoly alone, with no Metal2 and no Via1. The figures
-were printed by ``make cells`` in a CI run of 2026-12-20 on two cores (``ga_hiper_lat_1: 26 devices, 14.40 x 3.78 um =
-54.432 um2, Metal2 0.000 um2, 0 Via1, routed in 13 passes, route 2.0 core-s``) and by
-``signoff run signoff/gavrel.toml``, whose figure ga_hiper_lat_1.area_um2 is 54.432.
+The cell is 12.48 um by 3.78 um, which is 47.174 um2, 1.53 times the area of sg13g2_dlhq_1. It holds 26 devices
+in 27 gate columns of the committed order, written by ``make place``, and is routed in Metal1 and GatPoly alone, with
+no Metal2 and no Via1. Routed on the grid it is 14.40 um wide, and compaction brings it to a least width of
+12.330 um, which rounds up to 26 sites. The critical path runs through 20 Cnt.f, 7 M1.b, 5 Gat.d and 3 Gat.b
+constraints, the two half spaces at the side edges and the pin run of Q. Most of its length is contacted diffusion
+at the contacted gate pitch, and the rest is gate contacts and their pads between the diffusions. The figures were
+printed by ``make cells`` in CI_RUN_HIPER and by ``signoff run signoff/gavrel.toml``, whose figure
+ga_hiper_lat_1.area_um2 is 47.174.
 
 .. list-table::
    :header-rows: 1
@@ -247,12 +261,17 @@ were printed by ``make cells`` in a CI run of 2026-12-20 on two cores (``ga_hipe
      - area (um2)
      - Metal2 (um2)
      - Via1
-   * - ga_hiper_lat_1, whole-cell router
+   * - ga_hiper_lat_1, whole-cell router, compacted
+     - 12.48
+     - 47.174
+     - 0
+     - 0
+   * - ga_hiper_lat_1, whole-cell router (previous revision)
      - 14.40
      - 54.432
      - 0
      - 0
-   * - ga_hiper_lat_1, channel router (previous revision)
+   * - ga_hiper_lat_1, channel router (earlier revision)
      - 11.04
      - 41.731
      - 7.1
@@ -263,10 +282,10 @@ were printed by ``make cells`` in a CI run of 2026-12-20 on two cores (``ga_hipe
      - 0
      - 0
 
-The whole-cell layout is 30% wider than the channel layout, and it leaves every Metal2 track over the cell free
-for the block router. The stack nodes cp, cn, i1p and i1n lie in shared diffusion and have no metal, so they carry
-no label. Every other internal net is labelled on Metal1.text. In ``make access`` every signal pin is reached by OpenROAD's detailed router in every flip
-and at every offset of the Metal2 tracks.
+The compacted cell holds 0.48 um of width a transistor, against 0.45 in sg13g2_dlhq_1, and it leaves every Metal2
+track over the cell free for the block router. The stack nodes cp, cn, i1p and i1n lie in shared diffusion and have
+no metal, so they carry no label. Every other internal net is labelled on Metal1.text. In ``make access`` every
+signal pin is reached by OpenROAD's detailed router in every flip and at every offset of the Metal2 tracks.
 
 
 ga_hipercg_lat_1
@@ -290,17 +309,17 @@ unwritten, all at 25 C or below, as the second review found. MN2 is therefore tw
 Size
 ~~~~
 
-The cell is 21.60 um by 3.78 um, which is 81.648 um2. It holds 29 devices in 41 gate columns of the committed order,
-written by ``make place``, and is routed in Metal1 and GatPoly alone, with no Metal2 and no Via1. In a CI run of
-2026-12-20 on two cores ``make cells`` printed ``ga_hipercg_lat_1: 29 devices, 21.60 x 3.78 um = 81.648 um2, Metal2
-0.000 um2, 0 Via1, routed in 94 passes, route 15.7 core-s``, and signoff's figure ga_hipercg_lat_1.area_um2 was
-81.648.
+The cell is 18.24 um by 3.78 um, which is 68.947 um2, 2.24 times the area of sg13g2_dlhq_1. It holds 29 devices in
+41 gate columns of the committed order, written by ``make place``, and is routed in Metal1 and GatPoly alone, with
+no Metal2 and no Via1. Routed on the grid it is 21.60 um wide, and compaction brings it to a least width of
+18.005 um (38 sites). ``make cells`` printed these figures in CI_RUN_HIPERCG, and signoff's figure
+ga_hipercg_lat_1.area_um2 was 68.947.
 
-The cell is half as wide again as ga_hiper_lat_1. Its extra connections (int1a and int1b to I1, qint to I2, GATE_N
-to MN10) crowd the same eight tracks. The family's own column order routed on 38 columns with 6 Via1, the search's
-single moves reached 0 Via1 on 42 columns, and of the narrower orders tried none routed in 120 passes. With 400
-passes each of them routed, but with 2 to 10 Via1. The route takes half as long again as the budget's 10 core-seconds a
-latch, which is listed on signoff/pending.
+The cell keeps the committed order of the grid-only generator. Its extra connections (int1a and int1b to I1, qint
+to I2, GATE_N to MN10) crowd the same eight tracks, and of the orders narrower than its 41 columns none routed in 120
+passes. Its critical path after compaction holds 14 Gat.b constraints, where gate contacts stand side by side on the
+gate track. The family's own column order routed on 38 columns with 6 Via1. The route takes more than the budget's
+10 core-seconds a latch, which is listed on signoff/pending.
 
 ga_dice_lat_1
 -------------
@@ -322,10 +341,10 @@ widths of sg13g2_inv_1.
 Size
 ~~~~
 
-The cell is 23.52 um by 3.78 um, which is 88.906 um2. It holds 30 devices in 45 gate columns of the committed order,
-written by ``make place``. In a CI run of 2026-12-20 on two cores ``make cells`` printed ``ga_dice_lat_1: 30
-devices, 23.52 x 3.78 um = 88.906 um2, Metal2 0.648 um2, 2 Via1, routed in 70 passes, route 13.8 core-s``, and
-signoff's figure ga_dice_lat_1.area_um2 was 88.906.
+The cell is 19.68 um by 3.78 um, which is 74.390 um2, 2.41 times the area of sg13g2_dlhq_1. It holds 30 devices in
+45 gate columns of the committed order, written by ``make place``. Routed on the grid it is 23.52 um wide, and
+compaction brings it to a least width of 19.610 um (41 sites). ``make cells`` printed these figures in
+CI_RUN_DICE, and signoff's figure ga_dice_lat_1.area_um2 was 74.390.
 
 One net, ckb_4, runs a full-height Metal2 strap with a Via1 at each end, which takes one of the block router's
 vertical Metal2 tracks over the cell. The loop stands in the middle of the cell on four columns, each gated by one
@@ -333,8 +352,7 @@ node, and its transfer gates stand on either side. In that order no node joins t
 all four nodes, GATE_N and ``dn`` cross its middle. The family's order routed on 36 columns with 8 Via1, single
 moves brought it to 2 Via1 on 45 columns, and no order was found in Metal1 and GatPoly alone. An order that set
 each node's pull-up and pull-down beside its transfer gate joined the rows at every source and drain and did not
-route at all. The Metal2 and the route time, 13.8 core-seconds against the budget's 10, are listed on
-signoff/pending.
+route at all. The Metal2 and the route time, over the budget's 10 core-seconds, are listed on signoff/pending.
 
 
 Hits
@@ -360,9 +378,11 @@ All cases of one stored value run in one ngspice process, and each search in one
 hits_hiper_lat, hits_hipercg_lat, hits_dice_lat and hits_kit_dlhq (sg13g2_dlhq_1, held with GATE low), run at tt and
 ss on the netlists that signoff extracts. Each prints its ngspice runs and core-seconds.
 
-In the ``make hits-report`` run of 2026-12-20 no hit up to 100 fC upset a Gavrel latch at tt or ss, and no int2 or
-int3 hit lost int1a or int1b. The least critical charges are those of a glitch on Q that the latch recovers from. The
-kit's latch was upset by 9 of its cases at each corner.
+In the ``make hits-report`` run of 2026-12-20 on the compacted layouts no hit up to 100 fC upset a Gavrel latch at
+tt or ss, and no int2 or int3 hit lost int1a or int1b. The least critical charges are those of a glitch on Q that the
+latch recovers from. The kit's latch was upset by 9 of its cases at each corner. Before compaction the same report
+gave ga_hiper_lat_1 28.1 fC at tt and 19.5 fC at ss, so compaction raised its least charge by 0.4 fC at each corner,
+about the 2% to which the bisection resolves it.
 
 .. list-table::
    :header-rows: 1
@@ -375,19 +395,19 @@ kit's latch was upset by 9 of its cases at each corner.
      - net of the least charge
    * - ga_hiper_lat_1
      - 0, 0
-     - 28.1
-     - 19.5
+     - 28.5
+     - 19.9
      - qint, the output inverter's input
    * - ga_hipercg_lat_1
      - 0, 0
-     - 26.6
-     - 18.8
+     - 26.2
+     - 18.4
      - qint
    * - ga_dice_lat_1
      - 0, 0
-     - 46.1
+     - 45.3
      - 28.1
-     - ckb_1, which opens the transfer gate of n1
+     - n1 at tt, and ckb_1, which opens the transfer gate of n1, at ss
    * - sg13g2_dlhq_1
      - 9, 9
      - 17.2

@@ -10,6 +10,7 @@ from gavrel.spice import runner
 from gavrel.tech import load_layers, load_rules
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
+TABLE = Path(__file__).resolve().parent.parent / "gavrel" / "tech" / "sg13g2_rules.csv"
 SIZE_SETS = sorted(path for path in CELLS.glob("*.toml") if not path.name.endswith(".order.toml"))
 
 
@@ -37,3 +38,13 @@ def drawn(request, template):
     """Each committed cell placed in its committed order, routed and drawn once for every test that needs it."""
     cell = build(request.param, template.finger_limits())
     return generate(cell, load_order(order_path(request.param), cell.name))
+
+
+def table_without(folder, rule):
+    """The kit's rule table with one rule taken out, loaded."""
+    lines = TABLE.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith(rule + ",")]
+    assert len(kept) == len(lines) - 1
+    path = folder / "rules.csv"
+    path.write_text("".join(kept))
+    return load_rules(path=path)

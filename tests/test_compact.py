@@ -1,13 +1,10 @@
 import math
-from pathlib import Path
 
 import pytest
 
 from gavrel.layout.compact import (LEFT, NEEDED, RIGHT, CompactionError, Constraint, Edge, Shape, Sketch, compact,
                                    constraints, critical_path, longest_path, violations)
-from gavrel.tech import load_rules
-
-TABLE = Path(__file__).resolve().parent.parent / "gavrel" / "tech" / "sg13g2_rules.csv"
+from conftest import table_without
 
 
 def nm(rules, name):
@@ -366,15 +363,10 @@ def test_critical_path_picks_the_longer_of_two_unequal_ways():
 # refused inputs
 
 @pytest.mark.parametrize("rule", NEEDED)
-def test_a_rule_missing_from_the_table_is_named(tmp_path, rule):
-    lines = TABLE.read_text().splitlines(keepends=True)
-    kept = [line for line in lines if not line.startswith(rule + ",")]
-    assert len(kept) == len(lines) - 1
-    path = tmp_path / "rules.csv"
-    path.write_text("".join(kept))
-    sketch, *_ = wire_pair(load_rules(), "m1", "M1.a", "M1.b")
+def test_a_rule_missing_from_the_table_is_named(tmp_path, rules, rule):
+    sketch, *_ = wire_pair(rules, "m1", "M1.a", "M1.b")
     with pytest.raises(CompactionError, match=rule.replace(".", r"\.")):
-        constraints(sketch, load_rules(path=path))
+        constraints(sketch, table_without(tmp_path, rule))
 
 
 def garbled(rules, change):

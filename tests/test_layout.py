@@ -17,6 +17,8 @@ from gavrel.layout.lef import LefError
 from gavrel.layout.template import USED, TemplateError, build_template, poly_contacts_clear
 from gavrel.tech import load_layers, load_rules
 
+from conftest import table_without
+
 REPOSITORY = Path(__file__).resolve().parent.parent
 SIZES = REPOSITORY / "cells" / "ga_hiper_lat_1.toml"
 TABLE = REPOSITORY / "gavrel" / "tech" / "sg13g2_rules.csv"
@@ -99,13 +101,8 @@ def test_device_rows_clear_the_implant(template, rules):
 
 @pytest.mark.parametrize("missing", USED)
 def test_template_refuses_a_table_without_a_rule(tmp_path, missing):
-    lines = TABLE.read_text().splitlines(keepends=True)
-    kept = [line for line in lines if not line.startswith(missing + ",")]
-    assert len(kept) == len(lines) - 1
-    path = tmp_path / "rules.csv"
-    path.write_text("".join(kept))
     with pytest.raises(TemplateError, match=missing.replace(".", r"\.")):
-        build_template(load_rules(path=path))
+        build_template(table_without(tmp_path, missing))
 
 
 def table_with(tmp_path, values):

@@ -8,6 +8,7 @@ from scipy.optimize import linprog
 from scipy.sparse import csr_matrix
 
 from gavrel.layout.lef import PIN_ACCESS
+from gavrel.layout.template import DBU
 from gavrel.tech import RuleError
 
 LEFT, RIGHT = 0, 1
@@ -143,11 +144,12 @@ class Compaction:
 
 
 def _up(value, grid):
-    return int(math.ceil(value / grid - 1e-9)) * grid
+    # rounded first, so that a value a hair above a whole step from float division does not take one more
+    return int(math.ceil(round(value / grid, 6))) * grid
 
 
 def _nm(rules, name, grid):
-    return _up(rules[name] * 1000, grid)
+    return _up(rules[name] / DBU, grid)
 
 
 def _check_sketch(sketch):
@@ -390,7 +392,7 @@ def _areas(sketch, rules, grid):
     """A piece that lies in one band of y keeps the length that its least area needs."""
     found = []
     for layer, rule in AREA.items():
-        least = rules[rule] * 1e6
+        least = rules[rule] / DBU / DBU
         for shapes, boxes in _pieces(sketch, layer):
             bands = {(shape.bottom, shape.top) for shape in shapes}
             if len(bands) != 1:
@@ -426,7 +428,7 @@ def _cell_edges(sketch, rules, grid):
     for shape in sketch.shapes:
         if not shape.drawn:
             continue
-        half = _up(rules[SPACE[shape.layer]] * 1000 / 2, grid)
+        half = _up(rules[SPACE[shape.layer]] / DBU / 2, grid)
         rule = f"{SPACE[shape.layer]}/2"
         found.append(Constraint(LEFT, shape.left.var, half - shape.left.offset, rule,
                                 f"left cell edge to {_describe(shape)}"))
@@ -441,7 +443,7 @@ def constraints(sketch, rules):
         rules.require(*NEEDED)
     except RuleError as error:
         raise CompactionError(str(error)) from None
-    grid = round(rules["grid"] * 1000)
+    grid = round(rules["grid"] / DBU)
     _check_sketch(sketch)
     found = (_widths(sketch, rules, grid) + _spacing(sketch, rules, grid) + _enclosures(sketch, rules, grid)
              + _diffusion_ends(sketch, rules, grid) + _areas(sketch, rules, grid) + _pin_runs(sketch, rules, grid)
@@ -549,7 +551,7 @@ def compact(sketch, rules):
     """Narrowest cell on whole sites that meets every constraint, then the shortest wires within it."""
     start = time.process_time()
     found = constraints(sketch, rules)
-    grid = round(rules["grid"] * 1000)
+    grid = round(rules["grid"] / DBU)
     site = _nm(rules, "CoreSite.width", grid)
     x, setter = longest_path(len(sketch.keys), found)
     if (x < np.iinfo(np.int64).min // 8).any():

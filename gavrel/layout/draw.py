@@ -3,6 +3,7 @@ import math
 import klayout.db as db
 
 from gavrel.layout.compact import Sketch, compact
+from gavrel.layout.lef import join_spans
 from gavrel.layout.placer import ROWS, SUPPLIES
 from gavrel.layout.template import DBU, nm, up
 
@@ -286,16 +287,7 @@ class _Shapes:
             self.drawing.add(layer, net, box, anchor, name=name)
 
     def _merged(self):
-        merged = {}
-        for key, spans in self.runs.items():
-            runs = []
-            for bottom, top in sorted(spans):
-                if runs and bottom <= runs[-1][1]:
-                    runs[-1][1] = max(runs[-1][1], top)
-                else:
-                    runs.append([bottom, top])
-            merged[key] = runs
-        return merged
+        return {key: join_spans(spans) for key, spans in self.runs.items()}
 
     def finish(self, rules, grid):
         """Each contact pad is left out where its column's Metal1 holds the end caps above and below, turned

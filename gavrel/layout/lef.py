@@ -319,14 +319,20 @@ def access_points(layout, cell, layers, rules, net, via, pieces=None):
             if across is not None:
                 spans += _free_centres(rectangle, across, obstacles, via.metal1, grid)
 
-    merged = []
-    for low, high in sorted(spans):
-        if merged and low <= merged[-1][1]:
-            merged[-1][1] = max(merged[-1][1], high)
-        else:
-            merged.append([low, high])
+    merged = join_spans(spans)
     return min(sum((high - offset) // pitch - (low - offset + pitch - 1) // pitch + 1 for low, high in merged)
                for offset in range(0, pitch, grid))
+
+
+def join_spans(spans):
+    """Spans that overlap or touch joined into one, in order."""
+    joined = []
+    for low, high in sorted(spans):
+        if joined and low <= joined[-1][1]:
+            joined[-1][1] = max(joined[-1][1], high)
+        else:
+            joined.append([low, high])
+    return joined
 
 
 def _centre(low, high, grid):

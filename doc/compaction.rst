@@ -1,0 +1,146 @@
+Compaction
+==========
+
+A cell is routed on a grid whose columns stand half a contacted gate pitch apart (0.255 um), and the routed cell is
+then compacted in x before it is drawn. On the grid every gate sits at the contacted pitch, vertical Metal1 stands
+0.51 um apart where M1.a and M1.b allow 0.34, and empty columns kept for routing keep their full pitch. Compaction
+takes that room back. The height is fixed by the template, so compaction is one-dimensional, and no y coordinate
+changes.
+
+The compactor is ``gavrel/layout/compact.py``. The drawing (``gavrel/layout/draw.py``) hands it a sketch of the
+routed cell and draws the result.
+
+Sketch
+------
+
+Every routed position that must stay in one column shares one x variable: the nodes of a vertical wire, a source or
+drain with its contacts, a gate with its stubs and the poly nodes it reaches, the two ends of a via, and a gate
+contact with its Metal1 node. A shape is a rectangle whose left and right edges each sit at a fixed offset from a
+variable. Most shapes hang on one variable and keep their width. A wire along a track hangs on the variables of its
+two ends and stretches, and so does a finger's diffusion, which reaches its neighbours' gates or ends half a
+contact and Cnt.c past an end contact.
+
+Wires within a column are merged into one run per net. The Metal1 pad of a contact is decided in the sketch. It is
+left out where the run of its column reaches M1.c1 above and below the contact, turned upright (0.16 by 0.26 um)
+where the routed Metal1 of every other net keeps M1.b from it, and drawn along the track (0.26 by 0.16 um)
+otherwise. An upright pad costs no width on its own track, which is where a pad along the track lies on the
+critical path.
+
+Constraints
+-----------
+
+Each rule becomes a difference constraint between two variables, ``x[right] - x[left] >= distance``, computed from
+the rule table and named by its rule. A compaction needs every rule below, and a table that lacks one is refused
+with its name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - kind
+     - rules
+     - between
+   * - width
+     - Act.a, Gat.a, M1.a, M2.a
+     - the two edges of a stretching shape
+   * - space on one layer
+     - Act.b, Gat.b, Cnt.b, M1.b, V1.b, M2.b, and M1.e beside a line wider than M1.e.width
+     - two shapes whose y ranges come within the space, in their routed order along x
+   * - space between layers
+     - Cnt.f, Cnt.e, Gat.d
+     - a contact on diffusion and GatPoly, a contact on poly and Activ, GatPoly and an Activ it does not cross
+   * - enclosure
+     - Cnt.c, Cnt.d, M1.c and M1.c1, V1.c and V1.c1, M2.c and M2.c1
+     - a contact or via and the shape around it as routed; the end-cap rule goes across where the shape holds
+       less than it above and below
+   * - diffusion past a gate
+     - Act.c
+     - a gate and each end of the diffusion it crosses, where the diffusion ends over the finger's whole width
+   * - least area
+     - M1.d, Gat.e, M2.d
+     - the two ends of a piece that lies in one band of y and can stretch
+   * - pin run
+     - Metal2.pitch
+     - the two ends of a signal pin's run, which holds two Metal2 tracks of the flow's platform at every offset
+   * - cell edge
+     - half of the space of each layer, rounded up to the grid
+     - each side edge and every drawn shape
+
+A y range comes within the space when the vertical gap is less than the rule, so a corner is kept by the rule's
+orthogonal value, which is never less than the euclidian one that the kit's deck measures. Shapes of one net on
+Metal1, GatPoly or Metal2 may close up and overlap, and their edges then keep only their order along the track
+(marked "(order)" on the critical path). The drawing joins them afterwards. Two gates never close up, and neither do
+two Metal1 pieces whose parallel run is longer than M1.e.run, because their join would be a wide line. GatPoly
+past the diffusion (Gat.c) is a y rule that the template keeps, and the compactor refuses a gate that falls short of
+it.
+
+Each signal pin's run of track carries a landing band, the run's length and the platform's Via1 landing height
+(0.21 um) centred on the track, as Metal1 of the pin's net (and the landing's Metal2 likewise). The band is not
+drawn. It makes M1.b hold other nets' Metal1 clear of every place where the block router may land a via. A wire on
+the next track is 0.20 um from the 0.16 um run but only 0.175 um from the landing, so without the band
+compaction could slide such a wire under a landing and leave the pin one access point.
+
+Solution
+--------
+
+The least positions are the longest paths from the left cell edge through the constraint graph, all on the 5 nm
+grid. The right cell edge is rounded up to whole sites. A second pass, a linear programme solved by HiGHS through
+scipy, then finds positions within that width that keep every constraint and make the total length of the wires
+along the tracks and of the diffusions least. Its constraint matrix is a network matrix, so a vertex of it lies on
+the grid. Wells, implants, taps and rails are drawn afterwards from the template over the final width, and the
+pSD of the pMOS row reaches past both side edges by pSD.c1, or further where the diffusion nearest an edge needs
+pSD.c.
+
+The constraints with a positive cycle have no solution, and the build fails with the rules and shapes on the cycle.
+An input whose routed shapes already break a rule in a way that no move in x can mend (two nets overlapping, a
+contact with no Metal1 around it, a gate that crosses no diffusion), a shape that is empty or anchored to no
+variable, and a wire that runs from right to left are refused with the shape named. After the second pass every
+constraint is checked again against the final positions.
+
+The critical path is the chain of constraints that sets the least width. ``make cells`` prints, for each cell, the
+width as routed, the least width and the width on whole sites, the rules on the critical path counted by name,
+and the core-seconds of routing and of compaction.
+
+Results
+-------
+
+The three latches, each in the committed order that the grid-only generator routed, as ``make cells`` printed them
+in CI_RUN_COMPACTION. The least width is the longest path before it is rounded up to whole sites.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 12 12 12 32
+
+   * - cell
+     - as routed (um)
+     - least (um)
+     - width (um)
+     - area to sg13g2_dlhq_1
+     - rules on the critical path
+   * - ga_hiper_lat_1
+     - 14.40
+     - 12.330
+     - 12.48
+     - 1.53
+     - Cnt.f 20, M1.b 7, Gat.d 5, Gat.b 3, Act.b/2 2, Metal2.pitch 1
+   * - ga_hipercg_lat_1
+     - 21.60
+     - 18.005
+     - 18.24
+     - 2.24
+     - Cnt.f 19, Gat.b 14, M1.b 7, Gat.d 4, Act.b/2 2, Metal2.pitch 2, Cnt.b 1
+   * - ga_dice_lat_1
+     - 23.52
+     - 19.610
+     - 19.68
+     - 2.41
+     - Cnt.f 26, M1.b 12, Gat.b 10, Gat.d 10, Act.b/2 2
+
+The critical path of ga_hiper_lat_1 starts at the left edge with the diffusion of MPOUT, runs along the pin run of
+Q (Metal2.pitch), past its landing band to the Metal1 of int1a (M1.b), and then through the core. There it
+alternates between contacted diffusion, where gate, contact and gate stand Cnt.f apart (0.255 um a step), and gate
+contacts that sit between two diffusions (Gat.d from each) or beside each other on the gate track (Gat.b between
+their 0.30 um poly pads). It ends at the input inverter MPIN and the right edge. The contacted diffusion alone
+takes 5.1 um of the 12.330 um. The kit's latch holds 0.45 um of width a transistor, ga_hiper_lat_1 0.48,
+ga_hipercg_lat_1 0.63 and ga_dice_lat_1 0.66, where the gate contacts of the two larger cells crowd the single
+gate track.

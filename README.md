@@ -1,6 +1,6 @@
 # Gavrel
 
-Gavrel is a library of soft-error hardened latches and flip-flops for IHP SG13G2. A cell is described once, as a circuit family and a set of transistor sizes. From that description Gavrel writes the schematic, places the devices in a committed row order, routes them on a grid over the whole cell in Metal1 and GatPoly, draws the layout with klayout.db from a table of the kit's design rules, and writes the LEF. The library is then judged by the machine's `signoff` command, and its pins by OpenROAD's detailed router. Three latches are drawn (ga_hiper_lat_1, ga_hipercg_lat_1 and ga_dice_lat_1), and each passes signoff's DRC, abutment, LVS, extraction and LEF checks. The manual starts at doc/index.rst.
+Gavrel is a library of soft-error hardened latches and flip-flops for IHP SG13G2. A cell is described once, as a circuit family and a set of transistor sizes. From that description Gavrel writes the schematic, places the devices in a committed row order, routes them on a grid over the whole cell in Metal1 and GatPoly, compacts the routed cell in x under constraints computed from a table of the kit's design rules, draws the layout with klayout.db, and writes the LEF. The library is then judged by the machine's `signoff` command, and its pins by OpenROAD's detailed router. Three latches are drawn (ga_hiper_lat_1, ga_hipercg_lat_1 and ga_dice_lat_1), and each passes signoff's DRC, abutment, LVS, extraction and LEF checks. The manual starts at doc/index.rst.
 
 ## Setting up
 
@@ -34,7 +34,7 @@ The Python packages are klayout, numpy, scipy, matplotlib and pytest. `make` ins
 | `make place` | searches row orders for every size set and writes the chosen one beside it (cells/<cell>.order.toml), to be committed; a report target, never run by CI |
 | `make ratios` | the write check and dominance of every size set's schematic at 45 process, supply and temperature points, written to doc/ratios.rst; a report target, never run by CI |
 | `make hits-report` | the hit benches with every case searched, at tt and ss (`signoff sim ... -D search=--full`), written to doc/hits.rst; a report target, never run by CI |
-| `make cells` | schematic, layout, LEF and the manual's pin and device tables of every size set under cells/, placed in its committed order, into build/ |
+| `make cells` | schematic, layout, LEF and the manual's pin and device tables of every size set under cells/, placed in its committed order, routed and compacted, into build/; prints each cell's width as routed and after compaction and the rules on its critical path |
 | `make access` | `make cells`, then the pin-access array through OpenROAD (`gavrel access`) |
 | `make views` | copies the rebuilt build/spice and build/lef over lib/, and build/doc over doc/tables, to be committed |
 | `make unit` | the unit tests only |
@@ -43,7 +43,7 @@ The Python packages are klayout, numpy, scipy, matplotlib and pytest. `make` ins
 
 ## CI
 
-.ci/run installs what it uses into a fresh clone (python's venv module where it is missing, and the five packages) and runs `make test`. It prints the time of each stage (install, unit, cells, signoff, access) and their run counts (tests and ngspice runs, cells drawn with their routing passes and route core-seconds, sign-off checks, instances routed by OpenROAD), then signoff/pending. The run passes only when the unit tests pass, the sign-off ends in `SIGNOFF PASS` or `SIGNOFF OPEN`, and OpenROAD reports no pin-access error and no violation. The sign-off stage runs the hit benches of the three latches and the kit's latch at tt and ss, and the planted MP3 fault, and CI prints their ngspice runs and core-seconds.
+.ci/run installs what it uses into a fresh clone (python's venv module where it is missing, and the five packages) and runs `make test`. It prints the time of each stage (install, unit, cells, signoff, access) and their run counts (tests and ngspice runs, cells drawn with their routing passes and route and compaction core-seconds, sign-off checks, instances routed by OpenROAD), then signoff/pending. The run passes only when the unit tests pass, the sign-off ends in `SIGNOFF PASS` or `SIGNOFF OPEN`, and OpenROAD reports no pin-access error and no violation. The sign-off stage runs the hit benches of the three latches and the kit's latch at tt and ss, and the planted MP3 fault, and CI prints their ngspice runs and core-seconds.
 
 CI must end within 60 minutes on two cores, so its budget is kept in core-minutes. The signoff run of 2026-12-20 took 18.4 core-minutes: the drawn checks about one, the hit benches about ten (each bench 75 to 155 core-seconds a corner), and the fault, which reruns the hit benches on a clean copy and the HiPeR bench on the faulted one, about seven. With install (0.6 minutes), unit tests (1.5), cells (0.6) and access (3) that is about 15 minutes on two cores. The characteriser, still to come, must fit in the rest.
 
@@ -54,7 +54,7 @@ CI must end within 60 minutes on two cores, so its budget is kept in core-minute
 | Makefile | the targets above |
 | pyproject.toml | package `gavrel` and its five dependencies |
 | .ci/run | the CI script |
-| gavrel/ | tech (rule table, layer map), circuits (families as data: hiper, hipercg, dice), spice (the ngspice runner), netlist (schematic writer), layout (template, placer, placement search, router, drawing, LEF and pin access, OpenROAD array), benches (write check, dominance and hits), views (the manual's tables), cli |
+| gavrel/ | tech (rule table, layer map), circuits (families as data: hiper, hipercg, dice), spice (the ngspice runner), netlist (schematic writer), layout (template, placer, placement search, router, compactor, drawing, LEF and pin access, OpenROAD array), benches (write check, dominance and hits), views (the manual's tables), cli |
 | cells/ | the size sets, one TOML file a cell, and beside each its committed row order (`<cell>.order.toml`, written by `make place`). An entry such as `MP4:s` stands for every finger of MP4, their sources and drains alternating from the side written, and the entries at one index of the n and p rows share a group of gate columns as wide as the wider entry. |
 | lib/ | committed views: lib/spice (schematics) and lib/lef |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
