@@ -4,6 +4,8 @@ import pytest
 
 from gavrel.layout.compact import (LEFT, NEEDED, RIGHT, CompactionError, Constraint, Edge, Shape, Sketch, compact,
                                    constraints, critical_path, longest_path, violations)
+from gavrel.layout.draw import _Shapes
+
 from conftest import table_without
 
 
@@ -394,6 +396,7 @@ GARBLED = {
         sketch.add("activ", None, (-200, 1000, 200, 1400), 2),
         sketch.add("poly", "G", (-65, 900, 65, 1500), 2, kind="gate")), "Gat.c"),
     "variable at two places": (lambda sketch, rules: sketch.var("a", 5), "stands at"),
+    "variable with no shape": (lambda sketch, rules: sketch.var("lonely", 500), "no constraint places"),
 }
 
 
@@ -423,3 +426,74 @@ def test_compacted_shapes_lie_inside_the_cell(drawn):
     for shape in sketch.shapes:
         left, _, right, _ = sketch.box(shape, result.x)
         assert 0 < left < right < result.width, shape.name
+
+
+# pieces of one net
+
+@pytest.mark.parametrize("overlap, merges", [(1000, True), (1005, False)])
+def test_one_net_closes_up_unless_the_join_is_a_wide_line(rules, overlap, merges):
+    sketch = planted()
+    size = nm(rules, "M1.a") // 2
+    a, b = sketch.var("a", 0), sketch.var("b", 1000)
+    sketch.add("m1", "A", (-size, 0, size, 2000), a)
+    sketch.add("m1", "A", (1000 - size, 2000 - overlap, 1000 + size, 3000), b)
+    found, x = least(sketch, rules)
+    between = [constraint for constraint in found if {constraint.left, constraint.right} == {a, b}]
+    assert {constraint.rule for constraint in between} == ({"M1.b (order)"} if merges else {"M1.b"})
+    assert x[b] - x[a] == (0 if merges else 2 * size + nm(rules, "M1.b"))
+
+
+def test_two_gates_of_one_net_keep_their_space(rules):
+    sketch = planted()
+    e, g, h, f = (sketch.var(name, x) for name, x in (("e", 0), ("g", 1000), ("h", 2000), ("f", 3000)))
+    sketch.add("activ", None, (0, 0, 3000, 300), e, f, ends=(True, True))
+    first = gate(sketch, g, 1000, (0, 0, 3000, 300), rules)
+    second = gate(sketch, h, 2000, (0, 0, 3000, 300), rules)
+    _, x = least(sketch, rules)
+    assert box(sketch, second, x)[0] - box(sketch, first, x)[2] == nm(rules, "Gat.b")
+
+
+@pytest.mark.parametrize("first_wide", [True, False])
+def test_enclosure_takes_the_shape_with_more_room(rules, first_wide):
+    sketch = planted()
+    cut, cap = nm(rules, "Cnt.a"), nm(rules, "M1.c1")
+    left, a, right = sketch.var("l", -1000), sketch.var("a", 0), sketch.var("r", 1000)
+    shapes = [("m1", "A", (-1000, 0, 1000, cut), left, right, "wire"),
+              ("m1", "A", (-cut // 2 - cap, 0, cut // 2 + cap, cut), a, a, "pad")]
+    for layer, net, where, first, second, name in (shapes if first_wide else shapes[::-1]):
+        sketch.add(layer, net, where, first, second, name=name)
+    sketch.add("cont", "A", (-cut // 2, 0, cut // 2, cut), a, kind="cont_poly")
+    pad = nm(rules, "Cnt.d")
+    sketch.add("poly", "A", (-cut // 2 - pad, -pad, cut // 2 + pad, cut + pad), a)
+    found = constraints(sketch, rules)
+    around = {constraint.about for constraint in found if constraint.rule == "M1.c1"}
+    assert around == {"wire around cont of A"}
+
+
+# Metal1 pads of contacts, as the drawing decides them
+
+def pad_choice(rules, run_bottom, obstacle_top):
+    """The Metal1 left around a contact at (0, 0) under a run of its column and a wire of another net below."""
+    cut, cap, size = nm(rules, "Cnt.a"), nm(rules, "M1.c1"), nm(rules, "M1.a") // 2
+    sketch = planted()
+    a = sketch.var("a", 0)
+    shapes = _Shapes(sketch, {"m1": size, "m2": size, "poly": size})
+    shapes.contact("A", [("cont", (-cut // 2, 0, cut // 2, cut)),
+                         ("m1", (-cut // 2 - cap, 0, cut // 2 + cap, cut))], a, "cont_poly", "contact")
+    if run_bottom is not None:
+        shapes.column("m1", "A", a, 0, run_bottom, cut + cap + 200)
+    shapes.fixed.append(("m1", "B", (-size, obstacle_top - 2 * size, size, obstacle_top)))
+    shapes.finish(rules, nm(rules, "grid"))
+    return [sketch.box(shape, sketch.origin) for shape in sketch.shapes if shape.layer == "m1"]
+
+
+@pytest.mark.parametrize("run_bottom, obstacle_gap, expected", [
+    (-50, 175, "left out"), (-45, 175, "along the track"), (None, 180, "upright"), (None, 175, "along the track")])
+def test_contact_pad(rules, run_bottom, obstacle_gap, expected):
+    cut, cap = nm(rules, "Cnt.a"), nm(rules, "M1.c1")
+    assert run_bottom is None or run_bottom in (-cap, -cap + nm(rules, "grid"))
+    boxes = pad_choice(rules, run_bottom, -cap - obstacle_gap)
+    along = (-cut // 2 - cap, 0, cut // 2 + cap, cut)
+    upright = (-cut // 2, -cap, cut // 2, cut + cap)
+    found = "along the track" if along in boxes else "upright" if upright in boxes else "left out"
+    assert found == expected

@@ -12,6 +12,7 @@ from gavrel.layout.template import DBU
 from gavrel.tech import RuleError
 
 LEFT, RIGHT = 0, 1
+UNREACHED = np.iinfo(np.int64).min // 4
 
 # same-layer space of each layer, its least width and its least area
 SPACE = {"activ": "Act.b", "poly": "Gat.b", "cont": "Cnt.b", "m1": "M1.b", "via1": "V1.b", "m2": "M2.b"}
@@ -35,6 +36,7 @@ NEEDED = tuple(sorted(set(SPACE.values()) | set(WIDTH.values()) | set(AREA.value
                       | {cap for *_, cap in ENCLOSURE if cap} | {"Act.c", "Gat.c", "grid", "CoreSite.width",
                                                                  "Metal2.pitch"}))
 
+# the dual simplex ends on a vertex, and a vertex of difference constraints lies on the grid
 SOLVER_METHOD = "highs-ds"
 # weight of diffusion length against wire length in the second pass
 DIFFUSION_WEIGHT = 1
@@ -473,7 +475,7 @@ def longest_path(count, found, source=LEFT):
     tails = np.array([constraint.left for constraint in found], dtype=np.int64)
     heads = np.array([constraint.right for constraint in found], dtype=np.int64)
     lengths = np.array([constraint.distance for constraint in found], dtype=np.int64)
-    low = np.iinfo(np.int64).min // 4
+    low = UNREACHED
     x = np.full(count, low, dtype=np.int64)
     x[source] = 0
     setter = np.full(count, -1, dtype=np.int64)
@@ -554,9 +556,12 @@ def compact(sketch, rules):
     grid = round(rules["grid"] / DBU)
     site = _nm(rules, "CoreSite.width", grid)
     x, setter = longest_path(len(sketch.keys), found)
-    if (x < np.iinfo(np.int64).min // 8).any():
-        lost = [sketch.keys[var] for var in np.nonzero(x < np.iinfo(np.int64).min // 8)[0]]
+    if (x == UNREACHED).any():
+        lost = [sketch.keys[var] for var in np.nonzero(x == UNREACHED)[0]]
         raise CompactionError(f"no constraint places {', '.join(map(str, lost[:5]))}")
+    if x[LEFT] != 0:
+        raise CompactionError(f"a constraint pushes the left cell edge: {found[setter[LEFT]].rule} "
+                              f"({found[setter[LEFT]].about})")
     least = int(x[RIGHT])
     width = _up(least, site)
     x[RIGHT] = width
