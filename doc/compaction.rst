@@ -105,7 +105,7 @@ Results
 -------
 
 The three latches, each in the committed order that the grid-only generator routed, as ``make cells`` printed them
-in CI_RUN_COMPACTION. The least width is the longest path before it is rounded up to whole sites.
+in the CI run of 2026-12-20 on two cores. The least width is the longest path before it is rounded up to whole sites.
 
 .. list-table::
    :header-rows: 1

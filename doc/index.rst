@@ -117,7 +117,8 @@ finger has a contact on a track. Columns stand at every source, drain and gate p
      - 0.20 um, vertical only, a Via1 at the cost of a hundred contact steps
      - V1.a plus twice M2.c; a last resort
    * - signal pins
-     - Metal1 only, with Metal1.pin and a Metal1.text label, on a run of track over five columns (1.18 um)
+     - Metal1 only, with Metal1.pin and a Metal1.text label, on a run of track over five columns (1.18 um), which
+       compaction may shorten to 1.13 um (two Metal2 pitches and the landing's length)
      - two Metal2 tracks of the flow's ihp-sg13g2 platform (0.42 um pitch) reach the pin at every offset
 
 A source or drain is one terminal that joins every track its diffusion covers, so the router chooses where its
@@ -249,7 +250,7 @@ no Metal2 and no Via1. Routed on the grid it is 14.40 um wide, and compaction br
 12.330 um, which rounds up to 26 sites. The critical path runs through 20 Cnt.f, 7 M1.b, 5 Gat.d and 3 Gat.b
 constraints, the two half spaces at the side edges and the pin run of Q. Most of its length is contacted diffusion
 at the contacted gate pitch, and the rest is gate contacts and their pads between the diffusions. The figures were
-printed by ``make cells`` in CI_RUN_HIPER and by ``signoff run signoff/gavrel.toml``, whose figure
+printed by ``make cells`` in a CI run of 2026-12-20 on two cores (``ga_hiper_lat_1: 26 devices, 12.48 x 3.78 um = 47.174 um2, 14.40 um as routed and 12.330 um least, Metal2 0.000 um2, 0 Via1, routed in 13 passes, route 1.2 core-s, compaction 0.4 core-s``) and by ``signoff run signoff/gavrel.toml``, whose figure
 ga_hiper_lat_1.area_um2 is 47.174.
 
 .. list-table::
@@ -312,7 +313,7 @@ Size
 The cell is 18.24 um by 3.78 um, which is 68.947 um2, 2.24 times the area of sg13g2_dlhq_1. It holds 29 devices in
 41 gate columns of the committed order, written by ``make place``, and is routed in Metal1 and GatPoly alone, with
 no Metal2 and no Via1. Routed on the grid it is 21.60 um wide, and compaction brings it to a least width of
-18.005 um (38 sites). ``make cells`` printed these figures in CI_RUN_HIPERCG, and signoff's figure
+18.005 um (38 sites). ``make cells`` printed these figures in a CI run of 2026-12-20 on two cores (``ga_hiper_lat_1: 26 devices, 12.48 x 3.78 um = 47.174 um2, 14.40 um as routed and 12.330 um least, Metal2 0.000 um2, 0 Via1, routed in 13 passes, route 1.2 core-s, compaction 0.4 core-s``)CG, and signoff's figure
 ga_hipercg_lat_1.area_um2 was 68.947.
 
 The cell keeps the committed order of the grid-only generator. Its extra connections (int1a and int1b to I1, qint
@@ -344,7 +345,7 @@ Size
 The cell is 19.68 um by 3.78 um, which is 74.390 um2, 2.41 times the area of sg13g2_dlhq_1. It holds 30 devices in
 45 gate columns of the committed order, written by ``make place``. Routed on the grid it is 23.52 um wide, and
 compaction brings it to a least width of 19.610 um (41 sites). ``make cells`` printed these figures in
-CI_RUN_DICE, and signoff's figure ga_dice_lat_1.area_um2 was 74.390.
+a CI run of 2026-12-20 on two cores (``ga_dice_lat_1: 30 devices, 19.68 x 3.78 um = 74.390 um2, 23.52 um as routed and 19.610 um least, Metal2 0.648 um2, 2 Via1, routed in 70 passes, route 8.6 core-s, compaction 1.3 core-s``), and signoff's figure ga_dice_lat_1.area_um2 was 74.390.
 
 One net, ckb_4, runs a full-height Metal2 strap with a Via1 at each end, which takes one of the block router's
 vertical Metal2 tracks over the cell. The loop stands in the middle of the cell on four columns, each gated by one
@@ -439,8 +440,8 @@ Library
 -------
 
 Every drawn cell against the kit's latch. The figures of the Gavrel cells are from ``make cells`` and
-``signoff run signoff/gavrel.toml`` in a CI run of 2026-12-20, and those of sg13g2_dlhq_1 from the kit's LEF and
-netlist.
+``signoff run signoff/gavrel.toml`` in the CI run of 2026-12-20 on two cores, after compaction, and those of
+sg13g2_dlhq_1 from the kit's LEF and netlist.
 
 .. list-table::
    :header-rows: 1
@@ -455,23 +456,23 @@ netlist.
      - Via1
    * - ga_hiper_lat_1
      - 26
-     - 14.40
-     - 54.432
-     - 1.76
+     - 12.48
+     - 47.174
+     - 1.53
      - 0
      - 0
    * - ga_hipercg_lat_1
      - 29
-     - 21.60
-     - 81.648
-     - 2.65
+     - 18.24
+     - 68.947
+     - 2.24
      - 0
      - 0
    * - ga_dice_lat_1
      - 30
-     - 23.52
-     - 88.906
-     - 2.88
+     - 19.68
+     - 74.390
+     - 2.41
      - 0.648
      - 2
    * - sg13g2_dlhq_1
@@ -486,14 +487,17 @@ netlist.
 Sign-off status
 ---------------
 
-The last ``signoff run signoff/gavrel.toml`` in the working copy, on 2026-12-20, ended with this verdict::
+The last ``signoff run signoff/gavrel.toml`` in the working copy, on 2026-12-20 after compaction, ended with this
+verdict::
 
    SIGNOFF OPEN gavrel (not signed off): 9 passed; open: routed, logic, liberty, arcs, spec; not applicable: goals
 
-The checks lock, drc, abutment, lvs, pex, lef, original, rebuilt and faults pass. In the spec check the rows that
-the hit benches judge pass at tt and ss: no upset in any of the three latches, and no int1_lost in the two HiPeR
-latches. The planted MP3 fault fails hiper_lat_int1_held, as it must. The library is not signed off. The open checks
-fail on items that are listed, with their reasons, on ``signoff/pending``. These are the routed block, the Verilog
-models, the Liberty files and their arcs, and the specification's rows whose cells or benches do not exist yet (the
-held-clock benches and the flip-flop). In the same revision ``make access`` routed 1584 instances (each cell in four
-flips at seven offsets, among kit cells) with no violation and no pin-access error.
+The checks lock, drc, abutment, lvs, pex, lef, original, rebuilt and faults pass on the compacted cells. In the spec
+check the rows that the hit benches judge pass at tt and ss: no upset in any of the three latches, and no int1_lost in
+the two HiPeR latches. The planted MP3 fault fails hiper_lat_int1_held, as it must. The library is not signed off.
+The open checks fail on items that are listed, with their reasons, on ``signoff/pending``. These are the routed
+block, the Verilog models, the Liberty files and their arcs, and the specification's rows whose cells or benches do
+not exist yet (the held-clock, dominance and write benches on the extracted netlists, and the flip-flop). In the CI
+run of the same revision on a clean clone, which has no lock to compare, the verdict read 8 passed with lock not
+applicable, and ``make access`` routed 1432 instances (each cell in four flips at seven offsets, among kit cells) with
+no violation and no pin-access error.

@@ -45,7 +45,7 @@ The Python packages are klayout, numpy, scipy, matplotlib and pytest. `make` ins
 
 .ci/run installs what it uses into a fresh clone (python's venv module where it is missing, and the five packages) and runs `make test`. It prints the time of each stage (install, unit, cells, signoff, access) and their run counts (tests and ngspice runs, cells drawn with their routing passes and route and compaction core-seconds, sign-off checks, instances routed by OpenROAD), then signoff/pending. The run passes only when the unit tests pass, the sign-off ends in `SIGNOFF PASS` or `SIGNOFF OPEN`, and OpenROAD reports no pin-access error and no violation. The sign-off stage runs the hit benches of the three latches and the kit's latch at tt and ss, and the planted MP3 fault, and CI prints their ngspice runs and core-seconds.
 
-CI must end within 60 minutes on two cores, so its budget is kept in core-minutes. The signoff run of 2026-12-20 took 18.4 core-minutes: the drawn checks about one, the hit benches about ten (each bench 75 to 155 core-seconds a corner), and the fault, which reruns the hit benches on a clean copy and the HiPeR bench on the faulted one, about seven. With install (0.6 minutes), unit tests (1.5), cells (0.6) and access (3) that is about 15 minutes on two cores. The characteriser, still to come, must fit in the rest.
+CI must end within 60 minutes on two cores, so its budget is kept in core-minutes. The CI run of 2026-12-20 on a clean clone, pinned to two cores, took 612 s: install 26 s, unit tests 66 s, cells 24 s (routing and compaction of the three latches 22.2 core-seconds), signoff 403 s and access 93 s. Of the signoff stage the hit benches took 521 core-seconds in the spec check and the MP3 fault, which reruns the hit benches on a clean copy and the HiPeR bench on the faulted one, 156. The held-clock, dominance, write and double-hit benches and the characteriser, still to come, must fit in the rest.
 
 ## Repository
 
