@@ -472,8 +472,9 @@ def test_enclosure_takes_the_shape_with_more_room(rules, first_wide):
 
 # Metal1 pads of contacts, as the drawing decides them
 
-def pad_choice(rules, run_bottom, obstacle_top):
-    """The Metal1 left around a contact at (0, 0) under a run of its column and a wire of another net below."""
+def pad_choice(rules, run_bottom, obstacle_top, landing=False):
+    """The Metal1 left around a contact at (0, 0) under a run of its column and a wire of another net below, or
+    another net's Via1 landing there."""
     cut, cap, size = nm(rules, "Cnt.a"), nm(rules, "M1.c1"), nm(rules, "M1.a") // 2
     sketch = planted()
     a = sketch.var("a", 0)
@@ -482,17 +483,21 @@ def pad_choice(rules, run_bottom, obstacle_top):
                          ("m1", (-cut // 2 - cap, 0, cut // 2 + cap, cut))], a, "cont_poly", "contact")
     if run_bottom is not None:
         shapes.column("m1", "A", a, 0, run_bottom, cut + cap + 200)
-    shapes.fixed.append(("m1", "B", (-size, obstacle_top - 2 * size, size, obstacle_top)))
+    if landing:
+        shapes.add("m1", "B", (-145, obstacle_top - 320, 145, obstacle_top), sketch.var("b", 0), "Via1 of B")
+    else:
+        shapes.fixed.append(("m1", "B", (-size, obstacle_top - 2 * size, size, obstacle_top)))
     shapes.finish(rules, nm(rules, "grid"))
     return [sketch.box(shape, sketch.origin) for shape in sketch.shapes if shape.layer == "m1"]
 
 
-@pytest.mark.parametrize("run_bottom, obstacle_gap, expected", [
-    (-50, 175, "left out"), (-45, 175, "along the track"), (None, 180, "upright"), (None, 175, "along the track")])
-def test_contact_pad(rules, run_bottom, obstacle_gap, expected):
+@pytest.mark.parametrize("run_bottom, obstacle_gap, landing, expected", [
+    (-50, 175, False, "left out"), (-45, 175, False, "along the track"), (None, 180, False, "upright"),
+    (None, 175, False, "along the track"), (None, 180, True, "upright"), (None, 175, True, "along the track")])
+def test_contact_pad(rules, run_bottom, obstacle_gap, landing, expected):
     cut, cap = nm(rules, "Cnt.a"), nm(rules, "M1.c1")
     assert run_bottom is None or run_bottom in (-cap, -cap + nm(rules, "grid"))
-    boxes = pad_choice(rules, run_bottom, -cap - obstacle_gap)
+    boxes = pad_choice(rules, run_bottom, -cap - obstacle_gap, landing)
     along = (-cut // 2 - cap, 0, cut // 2 + cap, cut)
     upright = (-cut // 2, -cap, cut // 2, cut + cap)
     found = "along the track" if along in boxes else "upright" if upright in boxes else "left out"

@@ -284,6 +284,7 @@ class _Shapes:
         if layer in self.half and box[2] - box[0] == 2 * self.half[layer]:
             self.column(layer, net, anchor, (box[0] + box[2]) // 2, box[1], box[3])
         else:
+            self.fixed.append((layer, net, box))
             self.drawing.add(layer, net, box, anchor, name=name)
 
     def _merged(self):
