@@ -48,9 +48,10 @@ def cells(arguments):
         (out / "doc" / f"{cell.name}.rst").write_text(cell_tables(cell, pin_boxes(generated, layers)))
         width, height = generated.width_um, generated.height_um
         compaction = generated.compaction
+        least = compaction.least * generated.layout.dbu
         path = ", ".join(f"{rule} {count}" for rule, count in compaction.rules_on_path().most_common())
         print(f"{cell.name}: {len(cell.devices)} devices, {width:.2f} x {height:.2f} um = {width * height:.3f} um2, "
-              f"{generated.routed_width_um:.2f} um as routed and {compaction.least / 1000:.3f} um least, "
+              f"{generated.routed_width_um:.2f} um as routed and {least:.3f} um least, "
               f"Metal2 {generated.metal2_um2(layers):.3f} um2, {generated.via1_count(layers)} Via1, "
               f"routed in {generated.passes} passes, route {generated.route_seconds:.1f} core-s, "
               f"compaction {compaction.seconds:.1f} core-s, cell {time.monotonic() - start:.1f} s")
