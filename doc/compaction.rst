@@ -23,8 +23,8 @@ contact and Cnt.c past an end contact.
 Wires within a column are merged into one run per net. The Metal1 pad of a contact is decided in the sketch. It is
 left out where the run of its column reaches M1.c1 above and below the contact, turned upright (0.16 by 0.26 um)
 where the routed Metal1 of every other net keeps M1.b from it, and drawn along the track (0.26 by 0.16 um)
-otherwise. An upright pad costs no width on its own track, which is where a pad along the track lies on the
-critical path.
+otherwise. A pad along the track is 0.10 um wider than the column of its contact and lengthens the critical path
+wherever it lies on it, and an upright pad does not.
 
 Constraints
 -----------
