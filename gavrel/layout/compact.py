@@ -190,14 +190,22 @@ def _describe(shape):
     return shape.name or f"{shape.layer} of {shape.net}"
 
 
-def _spacing(sketch, rules, grid):
-    """Spaces between shapes whose y ranges come within the rule, kept in their routed order along x."""
-    found = []
+def _groups(sketch, drawn=False):
+    """Indices of the shapes of each layer and of each kind."""
     groups = {}
     for index, shape in enumerate(sketch.shapes):
+        if drawn and not shape.drawn:
+            continue
         groups.setdefault(shape.layer, []).append(index)
         if shape.kind:
             groups.setdefault(shape.kind, []).append(index)
+    return groups
+
+
+def _spacing(sketch, rules, grid):
+    """Spaces between shapes whose y ranges come within the rule, kept in their routed order along x."""
+    found = []
+    groups = _groups(sketch)
     pairs = [(layer, layer, rule) for layer, rule in SPACE.items()] + list(BETWEEN)
     for first_group, second_group, rule in pairs:
         first = groups.get(first_group, [])
@@ -290,12 +298,8 @@ def _widths(sketch, rules, grid):
 
 def _enclosures(sketch, rules, grid):
     found = []
-    by_layer = {}
-    for index, shape in enumerate(sketch.shapes):
-        if shape.drawn:
-            by_layer.setdefault(shape.layer, []).append(shape)
-            if shape.kind:
-                by_layer.setdefault(shape.kind, []).append(shape)
+    by_layer = {name: [sketch.shapes[index] for index in indices]
+                for name, indices in _groups(sketch, drawn=True).items()}
     x = sketch.origin
     for inner_layer, outer_layer, rule, cap_rule in ENCLOSURE:
         margin = _nm(rules, rule, grid)

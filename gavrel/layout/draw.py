@@ -156,7 +156,7 @@ def sketch(placement, grid, routes, access):
         return positions.x(node), y
 
     # columns joined by vertical wires, contacts, vias and gate stubs; steps along a track stretch
-    along = []
+    along, within = [], []
     for net, route in sorted(routes.items()):
         for first, second in sorted(route.edges, key=repr):
             if first[0] in ("win", "pin") or second[0] in ("win", "pin"):
@@ -164,8 +164,10 @@ def sketch(placement, grid, routes, access):
             ends = _horizontal(first, second)
             if ends:
                 along.append((net, *ends))
-            else:
-                positions.join(first, second)
+                continue
+            positions.join(first, second)
+            if first[0] == second[0] and first[0] in half:
+                within.append((net, first, second))
         window = list(route.window)
         along += [(net, first, second) for first, second in zip(window, window[1:])]
     extra = _more_contacts(placement, grid, routes)
@@ -207,12 +209,10 @@ def sketch(placement, grid, routes, access):
         for key in sorted(route.resources, key=repr):
             if key[0] != "land":
                 _resource(shapes, grid, net, key, var, tracks)
-        for first, second in sorted(route.edges, key=repr):
-            if first[0] != second[0] or first[0] not in half or first[1] != second[1]:
-                continue
-            (x, low), (_, high) = centre(first), centre(second)
-            size = half[first[0]]
-            shapes.column(first[0], net, var(first), x, min(low, high) - size, max(low, high) + size)
+    for net, first, second in within:
+        (x, low), (_, high) = centre(first), centre(second)
+        size = half[first[0]]
+        shapes.column(first[0], net, var(first), x, min(low, high) - size, max(low, high) + size)
 
     # extra contacts and the supply straps grown over them
     for net, row, position, track in extra:
