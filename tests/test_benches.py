@@ -317,7 +317,7 @@ def test_write_settle_of_rc(tmp_path):
     # an RC driven by a linear ramp of length SLEW, timed from the ramp's midpoint
     tau = RESISTANCE * CAPACITANCE
     lag = tau / write.SLEW * (1 - math.exp(-write.SLEW / tau))
-    expected = write.SLEW / 2 + tau * math.log(lag / write.BAND)
+    expected_ps = (write.SLEW / 2 + tau * math.log(lag / write.BAND)) * 1e12
 
     assert len(results) == 18
     assert {(result.point, result.value) for result in results} == {(point, value) for point in points(("tt",))
@@ -325,7 +325,7 @@ def test_write_settle_of_rc(tmp_path):
     for result in results:
         assert result.written, (result.point, result.value, result.faults)
         for net in family.WRITTEN:
-            assert result.settle[net] == pytest.approx(expected, rel=0.02), (result.point, result.value, net)
+            assert result.settle[net] * 1e12 == pytest.approx(expected_ps, rel=0.02), (result.point, result.value, net)
 
 
 def test_corner_names(monkeypatch):

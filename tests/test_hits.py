@@ -316,8 +316,9 @@ def test_critical_charge_by_hand(held):
 
     # the bench adds LOAD on Q, so the hand value counts it with the 20 fF. This run gave 14.06 fC against 13.2 fC
     # and 13.87 fC with the nMOS left out, so its junction adds about 0.2 fC and the resistor returns about 0.7 fC.
-    expected = (CAPACITANCE + hits.LOAD) * VDD / 2
-    assert found == pytest.approx(expected, rel=0.1)
+    # Compared in fC, because approx's absolute tolerance of 1e-12 would pass any charge under a picocoulomb.
+    expected_fc = (CAPACITANCE + hits.LOAD) * VDD / 2 * 1e15
+    assert found * 1e15 == pytest.approx(expected_fc, rel=0.1), f"{found * 1e15:.3f} fC"
 
 
 def test_classify_by_hand(held):
