@@ -164,6 +164,21 @@ def test_judge_final_storage_net(cell):
     assert result.faults == ["int1b latched at 0.500 V"]
 
 
+@pytest.mark.parametrize("value", ["rise", "fall"])
+@pytest.mark.parametrize("offset, written", [(write.BAND - 0.002, True), (write.BAND + 0.002, False)])
+def test_judge_written_net_before_d_moves(cell, value, offset, written):
+    table = waveforms(cell, value, {"qint": CLOSE - 200e-12, "int2": CLOSE - 100e-12})
+    vdd = TYPICAL.vdd
+    wave = table[f"v(x{value}.int2)"]
+    toward_new = 1 if write.level_of(cell, "int2", write.VALUES[value]) else -1
+    wave[table["time"] < START] += toward_new * offset * vdd
+    result = write.judge(table, cell, TYPICAL, value)
+    assert result.written is written
+    if not written:
+        old = vdd * write.level_of(cell, "int2", 1 - write.VALUES[value])
+        assert result.faults == [f"int2 at {old + toward_new * offset * vdd:.3f} V before D moves"]
+
+
 def test_judge_missing_waveform(cell):
     table = waveforms(cell, "fall", {})
     del table["v(xfall.int3)"]

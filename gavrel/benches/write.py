@@ -138,6 +138,12 @@ def judge(table: dict[str, np.ndarray], cell, point: Point, value: str) -> Write
     if start is None:
         raise BenchError(f"write: D never moves at {point}")
 
+    # a net that already holds the new level before D moves was never written
+    for net in cell.family.WRITTEN:
+        level = np.interp(EDGE, time, table[f"v(x{value}.{net})"])
+        if abs(level - vdd * level_of(cell, net, 1 - high)) > band:
+            result.faults.append(f"{net} at {level:.3f} V before D moves")
+
     # each written net within the band of its new level before the latch closes
     close = EDGE + PHASE
     for net in cell.family.WRITTEN:
