@@ -108,6 +108,34 @@ def test_ratio_report_lists_every_cell_and_unwritten_value():
     assert "Values not written" not in ratio_report([held])
 
 
+# exit status of the ratios command, at tt 1.2 V 25 C only to keep the runs short
+
+@pytest.fixture
+def one_point(monkeypatch):
+    import gavrel.benches
+    from gavrel import spice
+
+    monkeypatch.chdir(REPOSITORY)
+    monkeypatch.setattr(spice, "CORNERS", ("tt",))
+    monkeypatch.setattr(gavrel.benches, "SUPPLIES", ("1.2",))
+    monkeypatch.setattr(gavrel.benches, "TEMPERATURES", ("25",))
+
+
+def test_ratios_of_a_size_set_that_holds(one_point, tmp_path, capsys):
+    assert main(["ratios", str(SIZES), "--out", str(tmp_path), "--workers", "1"]) == 0
+    printed = capsys.readouterr().out
+    assert "ga_hiper_lat_1: 2 of 2 written" in printed and "not written" not in printed
+
+
+def test_ratios_of_a_size_set_that_is_not_written(one_point, tmp_path, capsys):
+    sizes = REPOSITORY / "tests" / "cases" / "ratios" / "ga_dice_lat_weak.toml"
+    assert main(["ratios", str(sizes), "--out", str(tmp_path), "--workers", "1"]) == 1
+    printed = capsys.readouterr().out
+    assert "ga_dice_lat_weak: 0 of 2 written" in printed
+    for value in ("rise", "fall"):
+        assert f"not written: D {value} at tt 1.2 V 25 C: n1 at " in printed, value
+
+
 # the hit bench as signoff runs it, and the table of a full search
 
 def test_hit_bench_without_signoff_settings(monkeypatch, capsys):

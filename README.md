@@ -59,7 +59,7 @@ CI must end within 60 minutes on two cores, so its budget is kept in core-minute
 | lib/ | committed views: lib/spice (schematics) and lib/lef |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the library manual, its generated tables (doc/tables, doc/ratios.rst, doc/hits.rst) and the design review table |
-| tests/ | unit tests, and tests/cases for inputs that the project writes: hand-written placements of the router's tests (routing/), planted LEF files of the access array (access/), and the schematic probes of the second review, run outside CI (review/); tests/faults for the planted faults that signoff's faults check applies |
+| tests/ | unit tests, and tests/cases for inputs that the project writes: hand-written placements of the router's tests (routing/), planted LEF files of the access array (access/), a planted size set that the write check fails (ratios/), and the schematic probes of the second review, run outside CI (review/); tests/faults for the planted faults that signoff's faults check applies |
 | build/ | everything built, never committed |
 
 Planned and not present yet: the held-clock, delay and energy benches, the characterise and loop modules of gavrel/, the bench decks in benches/, Liberty and Verilog under lib/, the routed block in block/, the cell datasheets in doc/cells/, and tests/fixtures.
