@@ -471,6 +471,52 @@ or a count with no test at its edge, and each now has one that fails on the chan
      - A test runs two decks and expects the count to grow by two.
      - tests/test_spice.py::test_each_run_is_counted_once
 
+A second draw of ten one-line changes over gavrel/ was judged the same way, with signoff's spec check added for
+changes under gavrel/benches, gavrel/spice and gavrel/circuits. Two changes that could be observed passed
+everything. Two more passed and change nothing that can be observed: the guard of ``critical_path`` in the compactor
+(``>`` to ``>=``), reached only through a cycle that the solver refuses first, and the length of an error message's
+excerpt in the access array. They have no row. Building the planted size set of FD-5 showed a third weakness, in the
+write check itself (FD-6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - FD-4
+     - ``half = vdd / 2`` changed to ``vdd / 1`` in the hit bench's bisection, which then stops at the first charge
+       that moves Q at all (0 to 0.195 fC against the hand value of 13.2 fC). The hand check of the critical charge
+       compared coulombs with ``pytest.approx(expected, rel=0.1)``, whose absolute tolerance of 1e-12 passes any
+       charge under a picocoulomb.
+     - high
+     - The hand check compares in fC. Every comparison in tests/ of a charge, capacitance, time or energy is made in
+       fC, fF, ps or fJ, or gives its absolute tolerance.
+     - tests/test_hits.py::test_critical_charge_by_hand: 14.06 fC as committed, 0.195 fC with ``vdd / 1`` and
+       21.09 fC with ``vdd / 4``, against 13.2 fC within 10%. Both changes fail it.
+   * - FD-5
+     - The ratios command's ``return 0 if all(...) else 1`` changed to ``return 1 if all(...) else 1``. No test ran
+       the command and looked at its exit status.
+     - medium
+     - Two tests run the command at tt 1.2 V 25 C, one on ga_hiper_lat_1 (write check and dominance hold, exit 0)
+       and one on a planted DICE size set whose transfer gates cannot write its loop
+       (tests/cases/ratios/ga_dice_lat_weak.toml, exit 1).
+     - tests/test_cli.py::test_ratios_of_a_size_set_that_holds and test_ratios_of_a_size_set_that_is_not_written.
+       The changed line fails the first.
+   * - FD-6
+     - The write check counted a written net that already held its new level before D moved as written in 0 ps.
+       On the planted DICE set the operating point put the loop in the state of D falling, so that value passed
+       while D rising failed.
+     - medium
+     - Each written net must lie within the band of its old level when D starts to move, otherwise the value is
+       not written.
+     - tests/test_benches.py::test_judge_written_net_before_d_moves (a net one step inside and one step past the
+       band, both values) and the planted set of FD-5, which now fails both values. ``make ratios`` on the three
+       committed size sets still wrote all 90 values of each, and doc/ratios.rst did not change.
+
 
 Review of compaction and the held-clock, spacing, dominance and write benches
 -----------------------------------------------------------------------------
