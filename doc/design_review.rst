@@ -514,8 +514,9 @@ write check itself (FD-6).
      - Each written net must lie within the band of its old level when D starts to move, otherwise the value is
        not written.
      - tests/test_benches.py::test_judge_written_net_before_d_moves (a net one step inside and one step past the
-       band, both values) and the planted set of FD-5, which now fails both values. ``make ratios`` on the three
-       committed size sets still wrote all 90 values of each, and doc/ratios.rst did not change.
+       band, both values) and the planted set of FD-5, which now fails both values. In the ``make ratios`` run of
+       2026-12-20 with the check, the three committed size sets still wrote all 90 values of each, and
+       doc/ratios.rst did not change.
 
 
 Review of compaction and the held-clock, spacing, dominance and write benches

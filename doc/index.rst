@@ -428,9 +428,9 @@ one transparent phase of 1 ns, and in the HiPeR latches MN3 must dominate MP3 an
 the schematics at the tt, ss, ff, sf and fs model corners, at 1.08, 1.2 and 1.32 V and at -40, 25 and 125 C, in
 ``make ratios``, which writes doc/ratios.rst. A value is written when each written net is within 10% of vdd of its
 old level as D starts to move and of its new level as GATE_N rises, and Q and every storage net hold the new state
-2 ns later. The command exits with 1 when any size set leaves a value unwritten or a level past its limit. Dominance holds qint at 1 and
-forces int2 to 0, where int1a must stay below 30% of vdd (int1_share of the specification), and the opposite for
-int1b, which must stay above 70%. DICE has no ratioed pair.
+2 ns later. The command exits with 1 when any size set leaves a value unwritten or a level past its limit.
+Dominance holds qint at 1 and forces int2 to 0, where int1a must stay below 30% of vdd (int1_share of the
+specification), and the opposite for int1b, which must stay above 70%. DICE has no ratioed pair.
 
 .. include:: ratios.rst
 
