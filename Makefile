@@ -13,7 +13,7 @@ export PDK = ihp-sg13g2
 STAGE = start=$$(date +%s); $(1); status=$$?; \
 	echo "== stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv place ratios hits-report cells access views signoff unit test clean
+.PHONY: all venv place ratios hits-report sweep cells access views signoff unit test clean
 
 all: signoff
 
@@ -37,6 +37,11 @@ ratios: venv
 hits-report: cells
 	@$(call STAGE,signoff sim signoff/gavrel.toml hits_hiper_lat hits_hipercg_lat hits_dice_lat hits_kit_dlhq \
 		-D search=--full --out build/hits-report && $(PY) -m gavrel hits-table build/hits-report --report doc/hits.rst,hits-report)
+
+# every latch in its committed order at its size set, at the least and the widest finger of each row, and with
+# one device two fingers more, each routed, compacted and judged by signoff's drc and lvs, into doc/sweep.rst
+sweep: venv
+	@$(call STAGE,$(PY) -m gavrel sweep --report doc/sweep.rst,sweep)
 
 # schematic, layout and LEF of every size set in its committed order, into build/
 cells: venv

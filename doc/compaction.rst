@@ -74,6 +74,17 @@ two Metal1 pieces whose parallel run is longer than M1.e.run, because their join
 past the diffusion (Gat.c) is a y rule that the template keeps, and the compactor refuses a gate that falls short of
 it.
 
+Two pieces of one net that stand one above the other, less than the space apart, are joined by the drawing only
+where they overlap in x, because closing does not fill a gap at a corner. Such a pair is left alone where a piece on
+the same variable as one of them reaches into the y range of the other less than the space from it. That gap is
+filled and closes the corner, so it is kept under the space ("(filled)"). Any other pair either keeps an overlap in
+x of the layer's least width ("(joined)"), and the drawing fills the gap between them with a line that wide, or
+keeps the space at its corner as the deck measures it ("(corner)"), the euclidian distance, which with the vertical
+gap fixed gives the least gap in x. A pair that overlaps that much as routed is joined. Every other pair starts
+apart, and each pair on the critical path is then joined in turn, up to eight of them, where the constraints still
+have a solution and the least width falls. The width sweep found the fault that this mends: two poly pads of qint at
+0.06 um vertical gap were drawn 0.135 um apart in x, and the kit's deck reported Gat.b.
+
 Each signal pin's run of track carries a landing band, the run's length and the platform's Via1 landing height
 (0.21 um) centred on the track, as Metal1 of the pin's net (and the landing's Metal2 likewise). The band is not
 drawn. It makes M1.b hold other nets' Metal1 clear of every place where the block router may land a via. A wire on
@@ -104,8 +115,10 @@ and the core-seconds of routing and of compaction.
 Results
 -------
 
-The three latches, each in the committed order that the grid-only generator routed, as ``make cells`` printed them
-in the CI run of 2026-12-20 on two cores. The least width is the longest path before it is rounded up to whole sites.
+The three latches, each in the committed order that the placement search wrote when it began to rank candidates
+by their compacted width, as ``make cells`` printed them in the working copy on 2026-12-20. The least width is the
+longest path before it is rounded up to whole sites. A rule marked "(corner)" or "(filled)" keeps two pieces of one
+net at a corner apart or their corner filled.
 
 .. list-table::
    :header-rows: 1
@@ -119,28 +132,31 @@ in the CI run of 2026-12-20 on two cores. The least width is the longest path be
      - rules on the critical path
    * - ga_hiper_lat_1
      - 14.40
-     - 12.330
+     - 12.405
      - 12.48
      - 1.53
-     - Cnt.f 20, M1.b 7, Gat.d 5, Gat.b 3, Act.b/2 2, Metal2.pitch 1
+     - Cnt.f 20, M1.b 7, Gat.d 5, Act.b/2 2, Gat.b 2, Metal2.pitch 1, Gat.b (corner) 1
    * - ga_hipercg_lat_1
-     - 21.60
-     - 18.005
-     - 18.24
-     - 2.24
-     - Cnt.f 19, Gat.b 14, M1.b 7, Gat.d 4, Act.b/2 2, Metal2.pitch 2, Cnt.b 1
+     - 22.56
+     - 18.260
+     - 18.72
+     - 2.29
+     - Cnt.f 20, Gat.b 11, M1.b 9, Gat.d 4, Metal2.pitch 2, Act.b/2 1, Act.b 1, Gat.b (corner) 1, M1.b (order) 1,
+       Gat.b/2 1
    * - ga_dice_lat_1
-     - 23.52
-     - 19.610
-     - 19.68
-     - 2.41
-     - Cnt.f 26, M1.b 12, Gat.b 10, Gat.d 10, Act.b/2 2
+     - 22.56
+     - 17.200
+     - 17.28
+     - 2.12
+     - Cnt.f 24, Gat.b 10, M1.b 7, Gat.d 6, Act.b/2 2, Metal2.pitch 2, Gat.b (filled) 1, M1.b (order) 1
 
 The critical path of ga_hiper_lat_1 starts at the left edge with the diffusion of MPOUT, runs along the pin run of
 Q (Metal2.pitch), past its landing band to the Metal1 of int1a (M1.b), and then through the core. There it
 alternates between contacted diffusion, where gate, contact and gate stand Cnt.f apart (0.255 um a step), and gate
 contacts that sit between two diffusions (Gat.d from each) or beside each other on the gate track (Gat.b between
 their 0.30 um poly pads). It ends at the input inverter MPIN and the right edge. The contacted diffusion alone
-takes 5.1 um of the 12.330 um. The kit's latch holds 0.45 um of width a transistor, ga_hiper_lat_1 0.48,
-ga_hipercg_lat_1 0.63 and ga_dice_lat_1 0.66, where the gate contacts of the two larger cells crowd the single
-gate track.
+takes 5.1 um of the 12.405 um. The kit's latch holds 0.45 um of width a transistor, ga_hiper_lat_1 0.48,
+ga_hipercg_lat_1 0.65 and ga_dice_lat_1 0.58, where the gate contacts of the two larger cells crowd the single
+gate track. The corner rule costs ga_hiper_lat_1 0.075 um of least width and no site. ga_hipercg_lat_1 is one site
+wider than its previous order (18.24 um) was under the old rule. That order took 94 passes, more than the 40 now
+allowed, so it was not drawn again under the new rule.

@@ -411,28 +411,103 @@ dominance of ``make ratios``. The architecture is unchanged. Four things were fo
      - ``make place``; the committed order of ga_dice_lat_1 and signoff's drawn checks in CI; the write check of
        ``make ratios`` on the new sizes (all 90 values, slowest 527 ps).
    * - HD-2
-     - The search reached no order of the DICE latch in Metal1 and GatPoly alone. Its best has 2 Via1 on 45
-       columns, a Metal2 strap on ckb_4.
+     - The search reached no order of the DICE latch in Metal1 and GatPoly alone. Its best had 2 Via1 on 45
+       columns, a full-height Metal2 strap on ckb_4 that ended 0.27 um from the cell's top and bottom edges, about
+       0.125 um from the power grid's Metal2 pads on the rails against M2.b's 0.21.
      - medium
-     - None yet. The strap is listed on signoff/pending (plan:metal2:ga_dice_lat_1).
-     - tests/test_layout.py holds every cell's Metal2 nets to its pending row.
+     - Partly. The search that ranks by compacted width (RW-1) reached 2 Via1 again, now a strap on n2 from track 1
+       to track 5 that ends 0.63 um from the bottom edge and 0.99 um from the top, 0.485 um clear of the pads. The
+       Metal2 stays on signoff/pending (plan:metal2:ga_dice_lat_1).
+     - tests/test_layout.py holds every cell's Metal2 nets to its pending row. The clearance to the pads is worked
+       out by hand from the architecture's 0.145 um and is not checked by any run until the routed block exists.
    * - HD-3
      - The narrowing step removed one empty column at a time from the first run of the order and spent its twelve
        tries there, so it never reached the other runs.
      - low
-     - Each run of empty columns is narrowed left to right until it no longer routes with as few Via1, then the
-       next, up to forty tries.
-     - tests/test_search.py (planted routing that accepts given widths of each run, a refusal that keeps more Via1,
-       the limit on tries).
+     - The narrowing step was taken out when the search began to rank candidates by their compacted width, so
+       empty columns are no longer removed at all (RW-1).
+     - tests/test_search.py (the room tests).
    * - HD-4
      - Routing success is brittle. Of the 0-Via1 order of ga_hipercg_lat_1 on 41 columns, every order one empty
-       column narrower failed in 120 passes and routed in 400 only with 2 to 10 Via1. The two new cells take 94 and
+       column narrower failed in 120 passes and routed in 400 only with 2 to 10 Via1. The two new cells took 94 and
        70 passes (15.7 and 13.8 core-seconds in the CI run on two cores), over the budget's 10 a latch.
      - medium
-     - None yet. The cells keep their wider orders, and the route time is listed on signoff/pending
-       (plan:budget:cell_route).
-     - The cells stage of CI prints each cell's passes and route core-seconds.
+     - Every route of the search and of the build is limited to 40 passes, and the committed orders converge in 13
+       (ga_hiper_lat_1), 37 (ga_hipercg_lat_1) and 14 (ga_dice_lat_1). Routing is no less brittle (RW-1), but an
+       order that stops converging now fails ``make cells``.
+     - tests/test_search.py (the room tests); the cells stage of CI, which prints each cell's passes and route and
+       compaction core-seconds.
 
+Routing with room and the width sweep
+-------------------------------------
+
+The placement search was changed as the plan's Placement section describes. Every route is limited to 40 passes,
+a candidate that does not converge has its breaks widened, the candidates are ranked on Via1 and then on their
+width after compaction, and the step that narrowed empty columns was taken out. A width sweep (``make sweep``)
+routes each committed order at the widths that the sizing loop may reach and puts every variant through signoff's
+drc and lvs. The plan's premise that room makes an order converge in a few passes did not hold for this router,
+and the sweep found a fault in the compactor. The figures are from the ``make place`` runs of 2026-12-20 and from
+``make sweep``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RW-1
+     - Room does not make the grid router converge. Of the 14 candidates of each latch, one of ga_hiper_lat_1 (the
+       family's order, after one widening), three of ga_hipercg_lat_1 (after two or three) and one of
+       ga_dice_lat_1 (the family's order, after three) converged within 40 passes, every one with 4 to 12 Via1.
+       In trials with scratch scripts on the previous committed orders, with Metal2 taken out of the grid, neither
+       ga_hipercg_lat_1 nor ga_dice_lat_1 converged in 60 passes with no widening or one. Other settings of the
+       negotiation (present-cost growth from 1.2 to 2.0, history steps from 0.3 to 5, a higher start or a lower cap
+       of the present cost, a larger limit for the final reroutes) did not converge ga_hipercg_lat_1 at one
+       widening either. Rerouting only the nets in conflict converged ga_hipercg_lat_1 at two widenings and
+       ga_dice_lat_1 at one and two, in 27 to 44 passes and with no Via1, but they compacted to 19.68 and 23.52 um,
+       and it no longer converged ga_hiper_lat_1. Where a widened order converges, its routes spread over the empty
+       columns and compact wider.
+     - medium
+     - None in the router. The search ranks Via1 before width, so single moves first take the Via1 out and then
+       narrow the cell, and a move may also change the room by one widening. ga_hiper_lat_1 keeps its order (12.48
+       um, 13 passes), ga_hipercg_lat_1 gets a new one of 0 Via1 at 18.72 um in 37 passes, and ga_dice_lat_1 a
+       new one of 2 Via1 at 17.28 um in 14 passes. The targets of 16.32 and 16.80 um and the DICE latch without
+       Metal2 are missed and listed on signoff/pending (plan:width and plan:metal2 rows).
+     - ``make place``; tests/test_search.py (the ranking in both orders, the room tests, a step that changes the
+       room); the cells stage of CI.
+   * - RW-2
+     - Compaction drew pieces of one net at a corner closer than the space. In the sweep, ga_hipercg_lat_1 with every
+       finger at 0.30 um had two poly pads of qint 0.135 um apart in x at 0.06 um vertical gap, and ga_dice_lat_1
+       with MPL1 at three fingers had a notch of the same size inside one poly polygon. The kit's deck reported
+       Gat.b on both. The compactor let pieces of one net close up in any direction, and the drawing's closing
+       fills a gap beside a piece but not at a corner.
+     - high
+     - A pair of one net less than the space apart in y either keeps an overlap in x of the layer's least width
+       or the space at its corner as the deck measures it, unless a piece on the same variable fills the corner.
+       Each such pair on the critical path is joined where the constraints still solve and the cell gets narrower.
+       The committed cells came out 0 to 0.48 um wider than under the old rule (ga_hipercg_lat_1 18.72 against
+       18.24 um).
+     - tests/test_compact.py (a corner at two routed offsets, a routed overlap, a filling line 0.175 and 0.18 um
+       away, a corner joined where that narrows the cell and kept apart where it cannot be joined); ``make sweep``,
+       where both variants are now clean in the kit's DRC.
+   * - RW-3
+     - At the widest finger of each row only the gate track lies between the rows, and a column whose nMOS and pMOS
+       gates are of different nets needs two gate contacts there. ga_hiper_lat_1 and ga_hipercg_lat_1 with every
+       finger at its widest do not route (``net int3 can't reach ('gate', 'p', 16)``).
+     - medium
+     - None yet. The sizing loop's grid must keep such points off, or the template must keep a second gate track
+       where the order has split columns. Listed on signoff/pending (plan:sweep rows).
+     - ``make sweep``.
+   * - RW-4
+     - Some variants of the committed orders do not converge within 40 passes: ga_hiper_lat_1 with MP2 at three
+       fingers, and ga_dice_lat_1 with every finger at 0.30 um or at its widest.
+     - medium
+     - None yet. Listed on signoff/pending (plan:sweep rows) with the nets left in conflict. The sizing loop will
+       meet the same at its grid points.
+     - ``make sweep``.
 
 Random fault draw
 -----------------
@@ -577,7 +652,8 @@ the other three rows stay open until the benches and the loop that they concern 
        loop's grid is to change a finger count only in steps of two.
      - tests/test_layout.py::test_four_fingers_of_mp4_widen_their_group (ga_hiper_lat_1 with MP4 at 4 fingers
        places, routes and compacts in the committed order), the expansion and grouping tests beside it, and
-       test_committed_order_keeps_its_columns, which holds the three committed orders to their previous columns.
+       test_previous_order_keeps_its_columns_in_groups, which holds the three previous per-column orders to their
+       columns once grouped. ``make sweep`` routes each latch with one device two fingers more.
    * - CP-5
      - The loop accepted dominance and the write check on the schematic. ga_hipercg_lat_1 writes ``qint`` in 554 ps
        of its 1 ns phase there, and extraction adds 7.7 fF to a node of 7 to 10 fF.

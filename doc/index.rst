@@ -131,8 +131,8 @@ Spacing is kept by conflicts between resources: two resources of different nets 
 shapes come closer than the rule of their layer (M1.b, M2.b, Gat.b, Cnt.b, V1.b, and M1.e beside the rails). The
 distance is euclidian, as the kit's deck measures it. The gates, the rails and the supply straps are held for their
 nets for the whole routing. Routing is negotiated congestion: every net is routed by Dijkstra's search on costs
-that grow with the nets near each resource and with its history of conflicts, for up to 200 passes. A net left in
-conflict fails the build with the nets named.
+that grow with the nets near each resource and with its history of conflicts, for up to 40 passes, the same limit
+as in the placement search. A net left in conflict fails the build with the nets named.
 
 A pin's run holds the area of the block router's Via1 landing (0.29 x 0.21 um of Metal1 and 0.29 x 0.20 um of
 Metal2, read from the platform's technology LEF) along its length, so that other nets keep M1.b and M2.b from
@@ -162,12 +162,16 @@ width, the span of each net, the nets across each cut beyond the six tracks that
 split gate columns, contacts, nets that cross between the rows, and gates that a poly bus can join. Only
 candidates within that density are kept.
 
-The family's own column order and the best thirteen candidates are then routed in parallel, a candidate that
-does not route having every diffusion break widened by one column, up to four times. Of the first three that
-route, in order of score with the family's order first, the one with the fewest Via1, then the fewest gate
-columns, then the least wire cost is kept. It is improved by single moves (a device turned, two neighbouring
-columns swapped or re-paired) while a move routes better, up to six steps, and its empty columns are narrowed
-while it still routes. Every route in the search is limited to 120 passes.
+The family's own column order and the best thirteen candidates are then routed in parallel with room. Every route in
+the search is limited to 40 passes, and a candidate that does not converge within them has every diffusion break
+widened by one column and is routed again, up to three times. Each routed candidate is sketched and its least width
+is found as compaction finds it (the longest path, without the second pass). The candidates are ranked on the fewest
+Via1, then the compacted width on whole sites, then the least width, then the fewest passes and the least wire cost.
+The best is improved by single moves (a device turned, two neighbouring columns swapped or re-paired, or one
+widening more or fewer) while a move ranks better, up to six steps. An order is never narrowed on the grid for its
+own sake, because compaction takes the room of empty columns back and a narrower grid converges in more passes or
+not at all. The committed order is routed within the same 40 passes by every build, so a change that makes it
+converge later fails ``make cells``.
 
 Compaction
 ~~~~~~~~~~
@@ -246,12 +250,13 @@ Size
 
 The cell is 12.48 um by 3.78 um, which is 47.174 um2, 1.53 times the area of sg13g2_dlhq_1. It holds 26 devices
 in 27 gate columns of the committed order, written by ``make place``, and is routed in Metal1 and GatPoly alone, with
-no Metal2 and no Via1. Routed on the grid it is 14.40 um wide, and compaction brings it to a least width of
-12.330 um, which rounds up to 26 sites. The critical path runs through 20 Cnt.f, 7 M1.b, 5 Gat.d and 3 Gat.b
-constraints, the two half spaces at the side edges and the pin run of Q. Most of its length is contacted diffusion
-at the contacted gate pitch, and the rest is gate contacts and their pads between the diffusions. The figures were
-printed by ``make cells`` in a CI run of 2026-12-20 on two cores (``ga_hiper_lat_1: 26 devices, 12.48 x 3.78 um = 47.174 um2, 14.40 um as routed and 12.330 um least, Metal2 0.000 um2, 0 Via1, routed in 13 passes, route 1.2 core-s, compaction 0.4 core-s``) and by ``signoff run signoff/gavrel.toml``, whose figure
-ga_hiper_lat_1.area_um2 is 47.174.
+no Metal2 and no Via1, in 13 passes. Routed on the grid it is 14.40 um wide, and compaction brings it to a least
+width of 12.405 um, which rounds up to 26 sites. The critical path runs through 20 Cnt.f, 7 M1.b, 5 Gat.d, 2 Gat.b
+and one Gat.b corner constraint, the two half spaces at the side edges and the pin run of Q. Most of its length is
+contacted diffusion at the contacted gate pitch, and the rest is gate contacts and their pads between the
+diffusions. The figures were printed by ``make cells`` in the working copy on 2026-12-20 (``ga_hiper_lat_1: 26
+devices, 12.48 x 3.78 um = 47.174 um2, 14.40 um as routed and 12.405 um least, Metal2 0.000 um2, 0 Via1, routed in
+13 passes``), and ``signoff run signoff/gavrel.toml`` gave the figure ga_hiper_lat_1.area_um2 of 47.174.
 
 .. list-table::
    :header-rows: 1
@@ -310,17 +315,18 @@ unwritten, all at 25 C or below, as the second review found. MN2 is therefore tw
 Size
 ~~~~
 
-The cell is 18.24 um by 3.78 um, which is 68.947 um2, 2.24 times the area of sg13g2_dlhq_1. It holds 29 devices in
-41 gate columns of the committed order, written by ``make place``, and is routed in Metal1 and GatPoly alone, with
-no Metal2 and no Via1. Routed on the grid it is 21.60 um wide, and compaction brings it to a least width of
-18.005 um (38 sites). ``make cells`` printed these figures in a CI run of 2026-12-20 on two cores (``ga_hiper_lat_1: 26 devices, 12.48 x 3.78 um = 47.174 um2, 14.40 um as routed and 12.330 um least, Metal2 0.000 um2, 0 Via1, routed in 13 passes, route 1.2 core-s, compaction 0.4 core-s``)CG, and signoff's figure
-ga_hipercg_lat_1.area_um2 was 68.947.
+The cell is 18.72 um by 3.78 um, which is 70.762 um2, 2.29 times the area of sg13g2_dlhq_1. It holds 29 devices in
+43 gate columns of the committed order, written by ``make place``, and is routed in Metal1 and GatPoly alone, with
+no Metal2 and no Via1, in 37 passes. Routed on the grid it is 22.56 um wide, and compaction brings it to a least
+width of 18.260 um, 0.02 um over 38 sites, so it takes 39. ``make cells`` printed these figures in the working copy
+on 2026-12-20 (``ga_hipercg_lat_1: 29 devices, 18.72 x 3.78 um = 70.762 um2, 22.56 um as routed and 18.260 um
+least, Metal2 0.000 um2, 0 Via1, routed in 37 passes``), and signoff's figure ga_hipercg_lat_1.area_um2 was 70.762.
 
-The cell keeps the committed order of the grid-only generator. Its extra connections (int1a and int1b to I1, qint
-to I2, GATE_N to MN10) crowd the same eight tracks, and of the orders narrower than its 41 columns none routed in 120
-passes. Its critical path after compaction holds 14 Gat.b constraints, where gate contacts stand side by side on the
-gate track. The family's own column order routed on 38 columns with 6 Via1. The route takes more than the budget's
-10 core-seconds a latch, which is listed on signoff/pending.
+Its extra connections (int1a and int1b to I1, qint to I2, GATE_N to MN10) crowd the same eight tracks. Of the 14
+candidates of the placement search only three converged within 40 passes, each with 6 to 12 Via1, and single moves
+took the Via1 out at the cost of width: the order before the last step held 2 Via1 at 17.76 um. The critical path
+holds 20 Cnt.f, 11 Gat.b, 9 M1.b and 4 Gat.d constraints, where gate contacts stand side by side on the gate track.
+The cell misses the target of 16.32 um (34 sites), which is listed on signoff/pending.
 
 ga_dice_lat_1
 -------------
@@ -342,18 +348,23 @@ widths of sg13g2_inv_1.
 Size
 ~~~~
 
-The cell is 19.68 um by 3.78 um, which is 74.390 um2, 2.41 times the area of sg13g2_dlhq_1. It holds 30 devices in
-45 gate columns of the committed order, written by ``make place``. Routed on the grid it is 23.52 um wide, and
-compaction brings it to a least width of 19.610 um (41 sites). ``make cells`` printed these figures in
-a CI run of 2026-12-20 on two cores (``ga_dice_lat_1: 30 devices, 19.68 x 3.78 um = 74.390 um2, 23.52 um as routed and 19.610 um least, Metal2 0.648 um2, 2 Via1, routed in 70 passes, route 8.6 core-s, compaction 1.3 core-s``), and signoff's figure ga_dice_lat_1.area_um2 was 74.390.
+The cell is 17.28 um by 3.78 um, which is 65.318 um2, 2.12 times the area of sg13g2_dlhq_1. It holds 30 devices in
+43 gate columns of the committed order, written by ``make place``, and is routed in 14 passes. Routed on the grid it
+is 22.56 um wide, and compaction brings it to a least width of 17.200 um (36 sites). ``make cells`` printed these
+figures in the working copy on 2026-12-20 (``ga_dice_lat_1: 30 devices, 17.28 x 3.78 um = 65.318 um2, 22.56 um as
+routed and 17.200 um least, Metal2 0.432 um2, 2 Via1, routed in 14 passes``), and signoff's figure
+ga_dice_lat_1.area_um2 was 65.318. The critical path holds 24 Cnt.f, 10 Gat.b, 7 M1.b and 6 Gat.d constraints. The
+cell misses the target of 16.80 um (35 sites), which is listed on signoff/pending.
 
-One net, ckb_4, runs a full-height Metal2 strap with a Via1 at each end, which takes one of the block router's
-vertical Metal2 tracks over the cell. The loop stands in the middle of the cell on four columns, each gated by one
-node, and its transfer gates stand on either side. In that order no node joins the two rows inside the loop, while
-all four nodes, GATE_N and ``dn`` cross its middle. The family's order routed on 36 columns with 8 Via1, single
-moves brought it to 2 Via1 on 45 columns, and no order was found in Metal1 and GatPoly alone. An order that set
-each node's pull-up and pull-down beside its transfer gate joined the rows at every source and drain and did not
-route at all. The Metal2 and the route time, over the budget's 10 core-seconds, are listed on signoff/pending.
+One storage node, n2, runs a Metal2 strap from the second track to the sixth with a Via1 at each end, which takes
+one of the block router's vertical Metal2 tracks over the middle of the cell. The strap ends 0.63 um above the
+bottom edge and 0.99 um below the top, so it keeps M2.b from the Metal2 pads that the power grid drops on the rails.
+The loop stands in the middle of the cell, each column gated by one node, and its transfer gates stand on either
+side. In that order no node joins the two rows inside the loop, while all four nodes, GATE_N and ``dn`` cross its
+middle. Of the 14 candidates of the placement search only the family's order converged within 40 passes, with 4
+Via1 after three widenings, and single moves brought it to 2 Via1. No order was found in Metal1 and GatPoly alone.
+An order that set each node's pull-up and pull-down beside its transfer gate joined the rows at every source and
+drain and did not route at all. The Metal2 is listed on signoff/pending.
 
 
 Hits
@@ -437,12 +448,26 @@ specification), and the opposite for int1b, which must stay above 70%. DICE has 
 These runs are a report target and gate nothing yet. The benches that gate CI come with the Release 1 proof.
 
 
+Width sweep
+-----------
+
+The sizing loop will route every point of its grid in the committed order, so each order is tried at the widths
+that the loop may reach. ``make sweep`` draws four variants of each latch in its committed order: the size set,
+every finger at its row's least width (0.30 um), every finger at its row's widest (the limits of the size-set
+loader), and one device two fingers more (MP2 of the HiPeR latches and MPL1 of DICE, each a storage-loop pMOS
+inside its row). Each variant is routed within the build's 40 passes, compacted and drawn, and then judged by
+``signoff run --only drc,lvs`` on a configuration of its own (build/sweep/sweep.toml). A variant that fails is
+listed on signoff/pending with its reason. The sweep is a report target and CI does not run it.
+
+.. include:: sweep.rst
+
 Library
 -------
 
 Every drawn cell against the kit's latch. The figures of the Gavrel cells are from ``make cells`` and
-``signoff run signoff/gavrel.toml`` in the CI run of 2026-12-20 on two cores, after compaction, and those of
-sg13g2_dlhq_1 from the kit's LEF and netlist.
+``signoff run signoff/gavrel.toml`` in the working copy on 2026-12-20, in the orders that the placement search wrote
+when it began to rank candidates by their compacted width, and those of sg13g2_dlhq_1 from the kit's LEF and
+netlist.
 
 .. list-table::
    :header-rows: 1
@@ -464,17 +489,17 @@ sg13g2_dlhq_1 from the kit's LEF and netlist.
      - 0
    * - ga_hipercg_lat_1
      - 29
-     - 18.24
-     - 68.947
-     - 2.24
+     - 18.72
+     - 70.762
+     - 2.29
      - 0
      - 0
    * - ga_dice_lat_1
      - 30
-     - 19.68
-     - 74.390
-     - 2.41
-     - 0.648
+     - 17.28
+     - 65.318
+     - 2.12
+     - 0.432
      - 2
    * - sg13g2_dlhq_1
      - 18

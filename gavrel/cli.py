@@ -7,14 +7,17 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from gavrel import spice
+from gavrel import spice, sweep
 from gavrel.benches import BenchError, corner_names, corner_parameter, dominance, hits, write
 from gavrel.circuits import SizeSetError, build
 from gavrel.layout import array, generate
-from gavrel.layout.lef import pin_nets
+from gavrel.layout.compact import CompactionError
+from gavrel.layout.draw import DrawError
+from gavrel.layout.lef import LefError, pin_nets
 from gavrel.layout.placer import PlacementError, load_order, order_path, write_order
-from gavrel.layout.search import CANDIDATES, MOVES, PASSES, ROUTED, SEEDS, SearchError, choose
-from gavrel.layout.template import build_template
+from gavrel.layout.router import RoutingError
+from gavrel.layout.search import CANDIDATES, MOVES, PASSES, ROUTED, SEEDS, STEPS, SearchError, choose
+from gavrel.layout.template import DBU, build_template
 from gavrel.netlist.spice import schematic, write_schematic
 from gavrel.tech import load_layers, load_rules
 from gavrel.views.tables import cell_tables
@@ -76,16 +79,15 @@ def place(arguments):
     for source in sources:
         cell = build(source, template.finger_limits())
         seeds = tuple(range(1, arguments.seeds + 1))
-        order, rank, index, total = choose(cell, template, arguments.moves, arguments.candidates, ROUTED,
-                                           arguments.passes, seeds, arguments.workers)
-        vias, columns, cost = rank
+        best, index, total = choose(cell, template, arguments.moves, arguments.candidates, ROUTED,
+                                    arguments.passes, seeds, arguments.workers, steps=arguments.steps)
         command = (f"gavrel place {source} --seeds {arguments.seeds} --moves {arguments.moves} "
-                   f"--candidates {arguments.candidates} --passes {arguments.passes}")
+                   f"--candidates {arguments.candidates} --passes {arguments.passes} --steps {arguments.steps}")
         comment = (f"row orders of {cell.name}, written by `{command}` (make place)\n"
-                   f"candidate {index} of {total} routed, improved by single moves and narrowed: "
-                   f"{vias} Via1 on {columns} gate columns, wire cost {cost:.1f}")
-        write_order(order_path(source), cell.name, order, comment)
-        print(f"{cell.name}: wrote {order_path(source)}, {vias} Via1 on {columns} gate columns")
+                   f"candidate {index} of {total}, routed with {best.widenings} widenings and improved by single "
+                   f"moves: {best.describe(DBU)}")
+        write_order(order_path(source), cell.name, best.order, comment)
+        print(f"{cell.name}: wrote {order_path(source)}, {best.describe(DBU)}")
     return 0
 
 
@@ -291,6 +293,7 @@ def main(argv=None):
     command.add_argument("--candidates", type=int, default=CANDIDATES)
     command.add_argument("--passes", type=int, default=PASSES)
     command.add_argument("--seeds", type=int, default=SEEDS)
+    command.add_argument("--steps", type=int, default=STEPS, help="improvement steps by single moves, at most")
     command.add_argument("--workers", type=int, default=2)
     command.set_defaults(run=place)
 
@@ -314,12 +317,19 @@ def main(argv=None):
     command.add_argument("--report", required=True)
     command.set_defaults(run=hits_table)
 
+    command = commands.add_parser("sweep", help="route, draw and check each size set at the widths of its rows")
+    command.add_argument("cells", nargs="*", help="size sets (default: cells/*.toml)")
+    command.add_argument("--out", default="build/sweep")
+    command.add_argument("--report", help="write the table as reStructuredText")
+    command.set_defaults(run=lambda arguments: sweep.run(size_sets(arguments), arguments.out, arguments.report))
+
     array.add_arguments(commands.add_parser("access", help="route every cell among kit cells with OpenROAD"))
 
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (SizeSetError, PlacementError, SearchError, BenchError) as error:
+    except (SizeSetError, PlacementError, RoutingError, CompactionError, DrawError, LefError, SearchError, BenchError,
+            sweep.SweepError) as error:
         print(f"gavrel {arguments.command}: {error}", file=sys.stderr)
         return 2
 

@@ -4,6 +4,7 @@ import pytest
 
 from gavrel.layout.compact import (LEFT, NEEDED, RIGHT, CompactionError, Constraint, Edge, Shape, Sketch, compact,
                                    constraints, critical_path, longest_path, violations)
+from gavrel.layout.compact import least_width as narrowest
 from gavrel.layout.draw import _Shapes
 
 from conftest import table_without
@@ -441,6 +442,74 @@ def test_one_net_closes_up_unless_the_join_is_a_wide_line(rules, overlap, merges
     between = [constraint for constraint in found if {constraint.left, constraint.right} == {a, b}]
     assert {constraint.rule for constraint in between} == ({"M1.b (order)"} if merges else {"M1.b"})
     assert x[b] - x[a] == (0 if merges else 2 * size + nm(rules, "M1.b"))
+
+
+def corner_pads(rules, shift, line=None):
+    """Two poly pads of one net, the second one step above the first and shift nm to the right as routed, and
+    optionally a line on the first pad's variable that reaches up beside the second, line nm left of it."""
+    sketch = planted()
+    pad = 300
+    rise = 60
+    a, b = sketch.var("a", 0), sketch.var("b", shift)
+    first = sketch.add("poly", "A", (-pad // 2, 0, pad // 2, pad), a)
+    second = sketch.add("poly", "A", (shift - pad // 2, pad + rise, shift + pad // 2, 2 * pad + rise), b)
+    if line is not None:
+        right = shift - pad // 2 - line
+        sketch.add("poly", "A", (right - 130, 0, right, 2 * pad + rise), a)
+    return sketch, first, second, a, b
+
+
+@pytest.mark.parametrize("shift", [255, 400])
+def test_one_net_at_a_corner_keeps_the_space_as_the_deck_measures_it(rules, shift):
+    sketch, first, second, a, b = corner_pads(rules, shift)
+    found, x = least(sketch, rules)
+    gap = box(sketch, second, x)[0] - box(sketch, first, x)[2]
+    space = nm(rules, "Gat.b")
+    # Gat.b at a corner 60 nm high: sqrt(180^2 - 60^2) = 169.7, so 170 on the grid
+    assert gap == 170 and math.hypot(gap, 60) >= space and math.hypot(gap - 5, 60) < space
+    assert "Gat.b (corner)" in {constraint.rule for constraint in found}
+
+
+def test_one_net_above_and_overlapping_keeps_a_line_of_least_width(rules):
+    sketch, first, second, a, b = corner_pads(rules, 150)
+    found, x = least(sketch, rules)
+    overlap = box(sketch, first, x)[2] - box(sketch, second, x)[0]
+    assert overlap >= nm(rules, "Gat.a")
+    assert "Gat.a (joined)" in {constraint.rule for constraint in found}
+    moved = nudged(x, b, -(overlap - nm(rules, "Gat.a") + 5))
+    assert "Gat.a (joined)" in {constraint.rule for constraint in violations(found, moved)}
+    moved = nudged(x, b, -(overlap - nm(rules, "Gat.a")))
+    assert "Gat.a (joined)" not in {constraint.rule for constraint in violations(found, moved)}
+
+
+@pytest.mark.parametrize("blocked", [False, True])
+def test_a_corner_on_the_critical_path_is_joined_where_that_narrows_the_cell(rules, blocked):
+    sketch, first, second, a, b = corner_pads(rules, 255)
+    if blocked:
+        # two lines of other nets on the same variables keep the pads further apart than a join allows
+        sketch.add("poly", "Z", (-65, 2000, 65, 2300), a)
+        sketch.add("poly", "Y", (255 - 65, 2000, 255 + 65, 2300), b)
+    apart = least(sketch, rules)[1][RIGHT]
+    solved = narrowest(sketch, rules)
+    rules_on_path = set(solved.rules_on_path())
+    if blocked:
+        assert solved.least == apart and "Gat.b (corner)" in rules_on_path
+    else:
+        overlap = box(sketch, first, solved.x)[2] - box(sketch, second, solved.x)[0]
+        assert solved.least < apart and overlap >= nm(rules, "Gat.a")
+        assert "Gat.b (corner)" not in rules_on_path
+
+
+@pytest.mark.parametrize("line, filled", [(175, True), (180, False)])
+def test_a_corner_filled_by_a_line_beside_the_other_piece_closes_up(rules, line, filled):
+    sketch, first, second, a, b = corner_pads(rules, 400, line=line)
+    found, x = least(sketch, rules)
+    named = {constraint.rule for constraint in found}
+    assert ("Gat.b (filled)" in named) == filled and ("Gat.b (corner)" in named) == (not filled)
+    if filled:
+        # the line stays less than Gat.b from the second pad, so the drawing joins them
+        gap = box(sketch, second, x)[0] - (x[a] + 400 - 150 - line)
+        assert gap < nm(rules, "Gat.b")
 
 
 def test_two_gates_of_one_net_keep_their_space(rules):

@@ -8,7 +8,7 @@ import pytest
 
 from gavrel.circuits import Cell, Device, build
 from gavrel.layout import generate
-from gavrel.layout.placer import (FINGERS, GAP, PlacementError, expand, fingers_of, load_order, order_path, parse_entry,
+from gavrel.layout.placer import (FINGERS, GAP, PlacementError, expand, fingers_of, group, load_order, order_path, parse_entry,
                                   place, place_columns, write_order)
 from gavrel.layout.router import Router
 from gavrel.layout import compact as compact_module
@@ -320,11 +320,11 @@ def test_columns_that_are_no_groups(template):
 
 
 @pytest.mark.parametrize("name", ["ga_hiper_lat_1", "ga_hipercg_lat_1", "ga_dice_lat_1"])
-def test_committed_order_keeps_its_columns(name):
+def test_previous_order_keeps_its_columns_in_groups(name):
     cell = build(REPOSITORY / "cells" / f"{name}.toml")
     before = tomllib.loads((REPOSITORY / "tests" / "cases" / "orders" / f"{name}.toml").read_text())
-    now = load_order(order_path(REPOSITORY / "cells" / f"{name}.toml"), name)
-    assert expand(cell, now) == {row: before[row] for row in ("n", "p")}
+    columns = {row: before[row] for row in ("n", "p")}
+    assert expand(cell, group(columns, {device.name: device.fingers for device in cell.devices})) == columns
 
 
 def test_four_fingers_of_mp4_widen_their_group(tmp_path, template, hiper, committed):

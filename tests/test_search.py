@@ -133,32 +133,56 @@ def planted_choice(monkeypatch, outcomes):
     monkeypatch.setattr(search, "attempt",
                         lambda cell, template, access, order, passes: table.get(repr(order), (None, "family")))
     monkeypatch.setattr(search, "flow_via", lambda: None)
-    monkeypatch.setattr(search, "trim", lambda cell, template, access, routed, passes: routed)
     template = SimpleNamespace(tracks=tuple(range(8)))
-    return choose(chain(1), template, candidates=len(outcomes) + 1, routed=2, report=lambda line: None, steps=0)
+    best, index, total = choose(chain(1), template, candidates=len(outcomes) + 1, routed=2,
+                                report=lambda line: None, steps=0)
+    return best.rank, index, total
 
 
-def routed(vias, columns, cost):
-    return Routed({"n": ["X"], "p": []}, 10, cost, vias, columns), ""
+def routed(vias, width, least=None, passes=10, cost=100.0):
+    least = width if least is None else least
+    return Routed({"n": ["X"], "p": []}, passes, cost, vias, 30, width, least), ""
 
 
 @pytest.mark.parametrize("first, second, winner", [
-    (routed(2, 20, 100.0), routed(0, 24, 900.0), 3),
-    (routed(0, 24, 900.0), routed(2, 20, 100.0), 2),
-    (routed(0, 24, 100.0), routed(0, 20, 900.0), 3),
-    (routed(0, 20, 100.0), routed(0, 20, 99.0), 3),
-    (routed(0, 20, 99.0), routed(0, 20, 100.0), 2),
+    (routed(2, 15840), routed(0, 17280), 3),
+    (routed(0, 17280), routed(2, 15840), 2),
+    (routed(0, 17280), routed(0, 16800), 3),
+    (routed(0, 16800), routed(0, 17280), 2),
+    (routed(0, 16800, 16400), routed(0, 16800, 16395), 3),
+    (routed(0, 16800, 16395), routed(0, 16800, 16400), 2),
+    (routed(0, 16800, passes=31), routed(0, 16800, passes=30), 3),
+    (routed(0, 16800, cost=99.0), routed(0, 16800, cost=100.0), 2),
 ])
-def test_the_cheapest_of_the_first_routed_wins_in_either_order(monkeypatch, first, second, winner):
-    _, rank, index, total = planted_choice(monkeypatch, [first, second])
+def test_the_narrowest_of_the_first_routed_wins_in_either_order(monkeypatch, first, second, winner):
+    _, index, total = planted_choice(monkeypatch, [first, second])
     assert index == winner and total == 3
 
 
 def test_only_the_first_few_that_route_are_compared(monkeypatch):
     failed = (None, "no legal routing")
-    _, rank, index, total = planted_choice(monkeypatch, [failed, routed(3, 20, 50.0), routed(3, 20, 60.0),
-                                                         routed(0, 10, 1.0)])
-    assert index == 3 and rank == (3, 20, 50.0)
+    rank, index, total = planted_choice(monkeypatch, [failed, routed(0, 17280), routed(0, 17760),
+                                                      routed(0, 12000)])
+    assert index == 3 and rank[:2] == (0, 17280)
+
+
+def test_a_step_may_change_the_room(monkeypatch):
+    """From a start routed with one widening, the same order with two ranks better than every other move."""
+    candidates = [Candidate({"n": ["MN0:s"], "p": []}, 0.0, 1, 0, 0, (("MN0", None),), {"MN0": "s"})]
+    monkeypatch.setattr(search, "search", lambda *arguments: candidates)
+    monkeypatch.setattr(search, "flow_via", lambda: None)
+    start = Routed({"n": ["MN0:s"], "p": []}, 10, 100.0, 0, 30, 17280, 17280, widenings=1)
+    monkeypatch.setattr(search, "attempt", lambda *arguments: (start, ""))
+    tried = []
+
+    def neighbour(cell, template, access, pairs, prefer, widenings, passes):
+        tried.append(widenings)
+        return Routed({"n": ["MN0:s"], "p": []}, 10, 100.0, 0, 30, 16800 if widenings == 2 else 17760, 0, widenings)
+
+    monkeypatch.setattr(search, "_neighbour", neighbour)
+    best, _, _ = choose(chain(1), SimpleNamespace(tracks=tuple(range(8))), candidates=1, report=lambda line: None,
+                        steps=1)
+    assert sorted(set(tried)) == [0, 1, 2] and best.widenings == 2 and best.width == 16800
 
 
 def test_nothing_routed_fails(monkeypatch):
@@ -177,58 +201,47 @@ def test_neighbours_are_one_move_away():
     assert (pairs, dict(prefer, MN2="s")) in found
 
 
-# narrowing the empty columns
+# routing with room
 
 def both(*columns):
     """Two rows of single-finger devices numbered as given, '-' an empty column."""
     return {row: [GAP if column == GAP else f"M{row.upper()}{column}:s" for column in columns] for row in ("n", "p")}
 
 
-TRIMMED = cell_of([Device(f"M{kind.upper()}{number}", kind, "Y", "A", "VSS" if kind == "n" else "VDD", 0.30, 1)
-                   for kind in ("n", "p") for number in (1, 2, 3)])
-
-
-def planted_trim(monkeypatch, order, narrowest, vias=0, tries=search.TRIMS):
-    """trim() where an order routes while each run of empty columns is at least as wide as in narrowest."""
+def planted_room(monkeypatch, needed, error=None):
+    """attempt() where an order converges once it has been widened a number of times, or raises the error given."""
     calls = []
 
-    def runs(row):
-        found, count = [], 0
-        for entry in row + ["X"]:
-            if entry == GAP:
-                count += 1
-            elif count:
-                found.append(count)
-                count = 0
-        return found
-
     def route(cell, template, access, trial, passes, widenings):
-        calls.append(trial)
-        if any(have < least for have, least in zip(runs(trial["n"]), runs(narrowest["n"]))):
-            raise search.RoutingError("planted: too narrow")
-        return Routed(trial, 10, 1.0, vias, len(trial["n"]))
+        calls.append(widenings)
+        if error:
+            raise error
+        if widenings < needed:
+            raise search.RoutingError(f"planted: {widenings} widenings do not converge in {passes} passes")
+        return Routed(trial, passes, 1.0, 0, len(trial["n"]), widenings=widenings)
 
     monkeypatch.setattr(search, "_route", route)
-    start = Routed(order, 10, 1.0, 0, len(order["n"]))
-    return search.trim(TRIMMED, None, None, start, 10, tries), calls
+    outcome, reason = search.attempt(None, None, None, both(1, GAP, 2), search.PASSES)
+    return outcome, reason, calls
 
 
-def test_trim_narrows_every_run_to_what_routes(monkeypatch):
-    order = both(1, GAP, GAP, GAP, GAP, 2, GAP, GAP, GAP, 3)
-    narrowest = both(1, GAP, GAP, 2, GAP, 3)
-    result, calls = planted_trim(monkeypatch, order, narrowest)
-    assert result.order == narrowest
-    # two removals and a refusal in the first run, two removals in the second
-    assert len(calls) == 5
+def test_an_order_is_widened_until_it_converges(monkeypatch):
+    outcome, reason, calls = planted_room(monkeypatch, 2)
+    assert calls == [0, 1, 2] and outcome.widenings == 2 and reason == ""
+    assert outcome.order == both(1, GAP, GAP, GAP, 2)
 
 
-def test_trim_keeps_an_order_with_more_via1(monkeypatch):
-    order = both(1, GAP, GAP, 2)
-    result, _ = planted_trim(monkeypatch, order, both(1, GAP, 2), vias=1)
-    assert result.order == order
+def test_an_order_that_routes_at_once_keeps_its_columns(monkeypatch):
+    outcome, _, calls = planted_room(monkeypatch, 0)
+    assert calls == [0] and outcome.order == both(1, GAP, 2)
 
 
-def test_trim_stops_at_its_tries(monkeypatch):
-    order = both(1, GAP, GAP, GAP, GAP, 2)
-    result, calls = planted_trim(monkeypatch, order, both(1, GAP, 2), tries=2)
-    assert len(calls) == 2 and result.order == both(1, GAP, GAP, 2)
+def test_an_order_past_the_widenings_fails_with_the_last_reason(monkeypatch):
+    outcome, reason, calls = planted_room(monkeypatch, search.WIDENINGS + 1)
+    assert outcome is None and len(calls) == search.WIDENINGS + 1
+    assert f"{search.WIDENINGS} widenings do not converge in {search.PASSES} passes" in reason
+
+
+def test_an_order_that_cannot_be_placed_is_not_widened(monkeypatch):
+    outcome, reason, calls = planted_room(monkeypatch, 0, search.PlacementError("planted: no shared net"))
+    assert outcome is None and calls == [0] and "no shared net" in reason

@@ -36,6 +36,9 @@ NEEDED = tuple(sorted(set(SPACE.values()) | set(WIDTH.values()) | set(AREA.value
                       | {cap for *_, cap in ENCLOSURE if cap} | {"Act.c", "Gat.c", "grid", "CoreSite.width",
                                                                  "Metal2.pitch"}))
 
+# pairs of one net at a corner that compaction tries to join, at most
+CORNER_TRIALS = 8
+
 # the dual simplex ends on a vertex, and a vertex of difference constraints lies on the grid
 SOLVER_METHOD = "highs-ds"
 # weight of diffusion length against wire length in the second pass
@@ -85,6 +88,7 @@ class Constraint:
     distance: int
     rule: str
     about: str
+    corner: int = -1
 
 
 @dataclass
@@ -202,9 +206,13 @@ def _groups(sketch, drawn=False):
     return groups
 
 
-def _spacing(sketch, rules, grid):
-    """Spaces between shapes whose y ranges come within the rule, kept in their routed order along x."""
+def _spacing(sketch, rules, grid, corners=None):
+    """Spaces between shapes whose y ranges come within the rule, kept in their routed order along x.
+
+    A pair of one net at a corner is kept apart, and the constraints that would join it instead go to corners.
+    """
     found = []
+    corners = [] if corners is None else corners
     groups = _groups(sketch)
     pairs = [(layer, layer, rule) for layer, rule in SPACE.items()] + list(BETWEEN)
     for first_group, second_group, rule in pairs:
@@ -227,10 +235,13 @@ def _spacing(sketch, rules, grid):
             wide_second = np.array([_fixed_width(sketch.shapes[i]) > least for i in second])
             limit[wide_first[:, None] | wide_second[None, :]] = _nm(rules, wide_rule, grid)
         near = dy < limit
+        pieces = None
         if same:
             near &= np.triu(np.ones(near.shape, dtype=bool), 1)
             # one diffusion strip is one conductor, whatever its fingers' widths
             strips = _components(first_boxes, [None] * len(first)) if layer == "activ" else None
+            if layer in JOINED:
+                pieces = [sketch.shapes[index] for index in first]
         for a, b in zip(*np.nonzero(near)):
             i, j = first[a], second[b]
             one, other = sketch.shapes[i], sketch.shapes[j]
@@ -240,31 +251,87 @@ def _spacing(sketch, rules, grid):
             space_here = int(limit[a, b])
             named = WIDE[layer][0] if space_here != space else rule
             joined = same and layer in JOINED and one.net is not None and one.net == other.net
+            # pieces of one net that meet only at a corner are not joined by the drawing
+            cornered = joined and one.drawn and other.drawn and dy[a, b] > 0
+            if cornered and -int(dx[a, b]) < _nm(rules, WIDTH[layer], grid):
+                kept = _covered(pieces, first_boxes, a, b, dx, dy, space, grid, rule)
+                if kept is not None:
+                    found.extend(kept)
+                    cornered = False
             if strips is not None and strips[a] == strips[b]:
                 continue
-            if gap <= 0:
-                # shapes that overlap as routed are one conductor, or a gate over its diffusion
-                if dy[a, b] <= 0 and (same and (layer == "activ" or one.net == other.net) or rule == "Gat.d"):
-                    continue
-                if dy[a, b] > 0 and joined:
-                    continue
-                raise CompactionError(f"as routed, {_describe(one)} and {_describe(other)} are closer than "
-                                      f"{named} ({space_here} nm) with no room between them in x")
-            if first_boxes[a, 2] <= second_boxes[b, 0]:
+            if first_boxes[a, 0] <= second_boxes[b, 0]:
                 left, right = one, other
             else:
                 left, right = other, one
             about = f"{_describe(left)} to {_describe(right)}"
-            if joined and (gap < space_here or _may_merge(one, other, first_boxes[a], second_boxes[b], rules, grid)):
+            if gap <= 0:
+                # shapes that overlap as routed are one conductor, or a gate over its diffusion
+                if dy[a, b] <= 0 and (same and (layer == "activ" or one.net == other.net) or rule == "Gat.d"):
+                    continue
+                if cornered and -gap >= _nm(rules, WIDTH[layer], grid):
+                    # one above the other: the drawing fills the gap between them, so their overlap in x stays a
+                    # line of least width
+                    least = _nm(rules, WIDTH[layer], grid)
+                    for start, end in ((right.left, left.right), (left.left, right.right)):
+                        found.append(Constraint(start.var, end.var, least + start.offset - end.offset,
+                                                f"{WIDTH[layer]} (joined)", about))
+                    continue
+                if dy[a, b] > 0 and joined and not cornered:
+                    continue
+                if not cornered:
+                    raise CompactionError(f"as routed, {_describe(one)} and {_describe(other)} are closer than "
+                                          f"{named} ({space_here} nm) with no room between them in x")
+            elif not cornered and joined and (gap < space_here or _may_merge(one, other, first_boxes[a],
+                                                                               second_boxes[b], rules, grid)):
                 # pieces of one net may overlap, and their edges keep their order along the track
                 found.append(Constraint(left.left.var, right.left.var, left.left.offset - right.left.offset,
                                         f"{named} (order)", about))
                 found.append(Constraint(left.right.var, right.right.var, left.right.offset - right.right.offset,
                                         f"{named} (order)", about))
                 continue
+            if cornered:
+                # the drawing does not join them, so they keep the space as the deck measures it, or overlap
+                least = _nm(rules, WIDTH[layer], grid)
+                corners.append([Constraint(start.var, end.var, least + start.offset - end.offset,
+                                           f"{WIDTH[layer]} (joined)", about)
+                                for start, end in ((right.left, left.right), (left.left, right.right))])
+                space_here = _up(math.sqrt(space_here ** 2 - int(dy[a, b]) ** 2), grid)
+                found.append(Constraint(left.right.var, right.left.var,
+                                        space_here + left.right.offset - right.left.offset, f"{named} (corner)", about,
+                                        len(corners) - 1))
+                continue
             found.append(Constraint(left.right.var, right.left.var, space_here + left.right.offset - right.left.offset,
                                     named, about))
     return found
+
+
+def _covered(shapes, boxes, a, b, dx, dy, space, grid, rule):
+    """Constraints that keep the corner between two same-net pieces filled, or None where nothing fills it.
+
+    The corner is filled where a piece on the same variable as one of them reaches into the y range of the other
+    and stands less than the space from it in x as routed. The drawing joins that piece and the other, and the gap
+    left at the corner is lower than the space, so it is closed too. The gap in x is then kept under the space.
+    """
+    for own, far in ((a, b), (b, a)):
+        var = shapes[own].left.var
+        if shapes[own].right.var != var:
+            continue
+        for index, piece in enumerate(shapes):
+            if (index in (a, b) or not piece.drawn or piece.net != shapes[own].net or piece.left.var != var
+                    or piece.right.var != var or dx[index, own] > 0 or dy[index, own] > 0 or dy[index, far] > 0
+                    or dx[index, far] >= space):
+                continue
+            if dx[index, far] <= 0:
+                return []
+            distant = shapes[far]
+            about = f"{_describe(piece)} and {_describe(distant)}"
+            if boxes[index, 2] <= boxes[far, 0]:
+                return [Constraint(distant.left.var, piece.right.var,
+                                   grid - space + distant.left.offset - piece.right.offset, f"{rule} (filled)", about)]
+            return [Constraint(piece.left.var, distant.right.var,
+                               grid - space + piece.left.offset - distant.right.offset, f"{rule} (filled)", about)]
+    return None
 
 
 def _may_merge(one, other, first, second, rules, grid):
@@ -443,17 +510,27 @@ def _cell_edges(sketch, rules, grid):
     return found
 
 
-def constraints(sketch, rules):
-    """Every rule that the drawing obeys, as difference constraints between x variables."""
+def constraints(sketch, rules, corners=None):
+    """Every rule that the drawing obeys, as difference constraints between x variables.
+
+    Pairs of one net at a corner are kept apart; the constraints that would join each instead are appended to
+    corners, in the order of the pairs' own constraints.
+    """
     try:
         rules.require(*NEEDED)
     except RuleError as error:
         raise CompactionError(str(error)) from None
     grid = round(rules["grid"] / DBU)
     _check_sketch(sketch)
-    found = (_widths(sketch, rules, grid) + _spacing(sketch, rules, grid) + _enclosures(sketch, rules, grid)
-             + _diffusion_ends(sketch, rules, grid) + _areas(sketch, rules, grid) + _pin_runs(sketch, rules, grid)
-             + _cell_edges(sketch, rules, grid))
+    corners = [] if corners is None else corners
+    found = (_widths(sketch, rules, grid) + _spacing(sketch, rules, grid, corners)
+             + _enclosures(sketch, rules, grid) + _diffusion_ends(sketch, rules, grid) + _areas(sketch, rules, grid)
+             + _pin_runs(sketch, rules, grid) + _cell_edges(sketch, rules, grid))
+    corners[:] = [_kept(group, grid) for group in corners]
+    return _kept(found, grid)
+
+
+def _kept(found, grid):
     kept = []
     for constraint in found:
         if constraint.distance % grid:
@@ -553,10 +630,47 @@ def shorten(sketch, found, x, width, grid):
     return shortened
 
 
-def compact(sketch, rules):
-    """Narrowest cell on whole sites that meets every constraint, then the shortest wires within it."""
-    start = time.process_time()
-    found = constraints(sketch, rules)
+@dataclass
+class Least:
+    """The longest-path solution: least positions, the cell width on whole sites, and the critical path."""
+
+    found: list
+    x: object
+    setter: object
+    least: int
+    width: int
+
+    def rules_on_path(self):
+        return Counter(constraint.rule for constraint in critical_path(self.found, self.setter))
+
+
+def least_width(sketch, rules):
+    """Least positions of a sketch and the narrowest cell on whole sites, without the second pass.
+
+    Each pair of one net at a corner on the critical path is joined instead of kept apart where that narrows the
+    cell and leaves a solution, a number of pairs at most.
+    """
+    corners = []
+    solved = _solve(sketch, constraints(sketch, rules, corners), rules)
+    tried = set()
+    for _ in range(CORNER_TRIALS):
+        open_corners = [constraint.corner for constraint in critical_path(solved.found, solved.setter)
+                        if constraint.corner >= 0 and constraint.corner not in tried]
+        if not open_corners:
+            break
+        corner = open_corners[0]
+        tried.add(corner)
+        trial = [constraint for constraint in solved.found if constraint.corner != corner] + corners[corner]
+        try:
+            joined = _solve(sketch, trial, rules)
+        except CompactionError:
+            continue
+        if joined.least < solved.least:
+            solved = joined
+    return solved
+
+
+def _solve(sketch, found, rules):
     grid = round(rules["grid"] / DBU)
     site = _nm(rules, "CoreSite.width", grid)
     x, setter = longest_path(len(sketch.keys), found)
@@ -567,7 +681,15 @@ def compact(sketch, rules):
         raise CompactionError(f"a constraint pushes the left cell edge: {found[setter[LEFT]].rule} "
                               f"({found[setter[LEFT]].about})")
     least = int(x[RIGHT])
-    width = _up(least, site)
+    return Least(found, x, setter, least, _up(least, site))
+
+
+def compact(sketch, rules):
+    """Narrowest cell on whole sites that meets every constraint, then the shortest wires within it."""
+    start = time.process_time()
+    solved = least_width(sketch, rules)
+    found, x, setter, least, width = solved.found, solved.x.copy(), solved.setter, solved.least, solved.width
+    grid = round(rules["grid"] / DBU)
     x[RIGHT] = width
     x = shorten(sketch, found, x, width, grid)
     missed = violations(found, x)

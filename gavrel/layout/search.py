@@ -3,9 +3,12 @@ import multiprocessing
 import random
 from dataclasses import dataclass
 
+from gavrel.layout.compact import CompactionError, least_width
+from gavrel.layout.draw import DrawError, sketch
 from gavrel.layout.lef import flow_via
-from gavrel.layout.placer import GAP, ROWS, SUPPLIES, PlacementError, expand, group, place
+from gavrel.layout.placer import GAP, ROWS, SUPPLIES, PlacementError, group, place
 from gavrel.layout.router import Grid, Router, RoutingError
+from gavrel.layout.template import DBU
 
 SEED = 1
 MOVES = 20000
@@ -13,10 +16,10 @@ START_TEMPERATURE = 5.0
 END_TEMPERATURE = 0.05
 CANDIDATES = 14
 SEEDS = 7
-ROUTED = 3
-PASSES = 120
-WIDENINGS = 4
-TRIMS = 40
+ROUTED = CANDIDATES
+# a committed order must converge within this many passes; one that does not is given more room
+PASSES = 40
+WIDENINGS = 3
 STEPS = 6
 
 # score weights: width in gate columns, wire span in half pitches, cuts over the gate
@@ -53,12 +56,18 @@ class Routed:
     cost: float
     vias: int
     columns: int
+    width: int = 0
+    least: int = 0
     widenings: int = 0
 
     @property
     def rank(self):
-        """Fewer Via1 first, then fewer gate columns, then less wire."""
-        return (self.vias, self.columns, round(self.cost, 6))
+        """Fewer Via1 first, then the compacted width on whole sites, the least width, passes and wire."""
+        return (self.vias, self.width, self.least, self.passes, round(self.cost, 6))
+
+    def describe(self, dbu):
+        return (f"{self.vias} Via1, {self.width * dbu:.2f} um compacted ({self.least * dbu:.3f} um least) "
+                f"on {self.columns} gate columns in {self.passes} passes")
 
 
 def paired(cell, columns, prefer=None):
@@ -276,7 +285,9 @@ def _route(cell, template, access, columns, passes, widenings=0):
     grid = Grid(placement, access)
     routes, used = Router(grid).run(passes)
     vias = sum(1 for route in routes.values() for key in route.resources if key[0] == "via")
-    return Routed(placement.order(), used, routed_cost(grid, routes), vias, len(placement.slots), widenings)
+    solved = least_width(sketch(placement, grid, routes, access), template.rules)
+    return Routed(placement.order(), used, routed_cost(grid, routes), vias, len(placement.slots), solved.width,
+                  solved.least, widenings)
 
 
 def widened(order, count):
@@ -286,7 +297,8 @@ def widened(order, count):
 
 
 def attempt(cell, template, access, order, passes, widenings=WIDENINGS):
-    """Route a candidate, widening every diffusion break while it does not route, a number of times at most.
+    """Route a candidate with room: every diffusion break is widened by a column while the order does not
+    converge within the passes, a number of times at most.
 
     Returns a Routed or None, and the last reason.
     """
@@ -294,7 +306,7 @@ def attempt(cell, template, access, order, passes, widenings=WIDENINGS):
     for count in range(widenings + 1):
         try:
             return _route(cell, template, access, widened(order, count), passes, count), ""
-        except PlacementError as error:
+        except (PlacementError, CompactionError, DrawError) as error:
             return None, str(error)
         except RoutingError as error:
             reason = str(error)
@@ -304,7 +316,7 @@ def attempt(cell, template, access, order, passes, widenings=WIDENINGS):
 def _neighbour(cell, template, access, pairs, prefer, widenings, passes):
     try:
         return _route(cell, template, access, widened(paired(cell, pairs, prefer), widenings), passes, widenings)
-    except (PlacementError, RoutingError):
+    except (PlacementError, RoutingError, CompactionError, DrawError):
         return None
 
 
@@ -326,35 +338,6 @@ def neighbours(pairs, prefer):
             yield [pair for pair in exchanged if pair != (None, None)], prefer
 
 
-def trim(cell, template, access, routed, passes, tries=TRIMS):
-    """Narrow each run of empty columns, left to right, while the order still routes with no more Via1, a number
-    of tries at most. A run keeps one column, and any column of a run gives the same order."""
-    index = 1
-    while tries > 0:
-        columns = expand(cell, routed.order)
-        length = max(len(columns[row]) for row in ROWS)
-        rows = {row: list(columns[row]) + [GAP] * (length - len(columns[row])) for row in ROWS}
-        empty = [all(rows[row][column] == GAP for row in ROWS) for column in range(length)]
-        while index < length - 1 and not (empty[index] and empty[index + 1]):
-            index += 1
-        if index >= length - 1:
-            break
-        tries -= 1
-        try:
-            trial = _route(cell, template, access, {row: rows[row][:index] + rows[row][index + 1:] for row in ROWS},
-                           passes, routed.widenings)
-        except RoutingError:
-            trial = None
-        if trial is not None and trial.vias <= routed.vias:
-            routed = trial
-            continue
-
-        # this run is as narrow as it goes; on to the next
-        while index < length and empty[index]:
-            index += 1
-    return routed
-
-
 # a forked worker reads its job from here, because a cell holds its family module, which does not pickle
 _JOBS = []
 
@@ -374,10 +357,11 @@ def _map(jobs, workers):
 
 def choose(cell, template, moves=MOVES, candidates=CANDIDATES, routed=ROUTED, passes=PASSES, seeds=(SEED,),
            workers=1, report=print, steps=STEPS):
-    """Route the family's own order and the best annealed candidates, keep the cheapest of the first few that
-    route, improve it by single moves while the routed result gets better, and narrow its empty columns.
+    """Route the family's own order and the best annealed candidates with room, keep the narrowest after
+    compaction of the first few that route, and improve it by single moves while the result gets better.
 
-    Results are compared on Via1 count first, then the number of gate columns, then the wire cost.
+    Results are compared on Via1 count first, then the compacted width (see Routed.rank). Returns the best
+    Routed, the number of the candidate it came from, and the number of candidates.
     """
     capacity = len(template.tracks) - 2
     pool = {}
@@ -397,8 +381,8 @@ def choose(cell, template, moves=MOVES, candidates=CANDIDATES, routed=ROUTED, pa
             report(f"candidate {index}: score {candidate.score:.0f}, {candidate.width} columns, not routed "
                    f"({reason[:100]})")
             continue
-        report(f"candidate {index}: score {candidate.score:.0f}, {candidate.width} columns, routed on "
-               f"{outcome.columns} columns in {outcome.passes} passes, cost {outcome.cost:.1f}, {outcome.vias} Via1")
+        report(f"candidate {index}: score {candidate.score:.0f}, {candidate.width} columns, "
+               f"{outcome.widenings} widenings, {outcome.describe(DBU)}")
         if len(found) < routed:
             found.append((outcome.rank, index, candidate, outcome))
     if not found:
@@ -407,16 +391,18 @@ def choose(cell, template, moves=MOVES, candidates=CANDIDATES, routed=ROUTED, pa
 
     pairs, prefer = list(candidate.pairs), dict(candidate.prefer)
     for step in range(1, steps + 1):
-        moves_here = list(neighbours(pairs, prefer))
-        outcomes = _map([(_neighbour, (cell, template, access, trial_pairs, trial_prefer, best.widenings, passes))
-                         for trial_pairs, trial_prefer in moves_here], workers)
+        # the room is searched too: the same order with one widening more or one fewer
+        moves_here = [(trial_pairs, trial_prefer, best.widenings) for trial_pairs, trial_prefer
+                      in neighbours(pairs, prefer)]
+        moves_here += [(pairs, prefer, count) for count in (best.widenings - 1, best.widenings + 1)
+                       if 0 <= count <= WIDENINGS + 1]
+        outcomes = _map([(_neighbour, (cell, template, access, trial_pairs, trial_prefer, count, passes))
+                         for trial_pairs, trial_prefer, count in moves_here], workers)
         better = [(outcome.rank, number, outcome) for number, outcome in enumerate(outcomes)
                   if outcome is not None and outcome.rank < best.rank]
         if not better:
             break
         _, number, best = min(better, key=lambda item: (item[0], item[1]))
-        pairs, prefer = moves_here[number]
-        report(f"step {step}: {best.vias} Via1 on {best.columns} columns, cost {best.cost:.1f}")
-    best = trim(cell, template, access, best, passes)
-    report(f"narrowed: {best.vias} Via1 on {best.columns} columns, cost {best.cost:.1f}")
-    return best.order, best.rank, index, len(ranked)
+        pairs, prefer, _ = moves_here[number]
+        report(f"step {step}: {best.describe(DBU)}")
+    return best, index, len(ranked)

@@ -1,0 +1,180 @@
+import dataclasses
+import json
+import subprocess
+from pathlib import Path
+
+from gavrel.circuits import build
+from gavrel.layout import generate
+from gavrel.layout.compact import CompactionError
+from gavrel.layout.draw import DrawError
+from gavrel.layout.lef import LefError
+from gavrel.layout.placer import PlacementError, load_order, order_path
+from gavrel.layout.router import RoutingError
+from gavrel.layout.template import DBU, build_template
+from gavrel.netlist.spice import write_schematic
+from gavrel.tech import load_rules
+
+# the device of each family that is given two more fingers: a storage-loop pMOS inside the row, not at its end
+MORE_FINGERS = {"hiper": "MP2", "hipercg": "MP2", "dice": "MPL1"}
+CHECKS = ("drc", "lvs")
+NAME = "sweep"
+
+
+class SweepError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Variant:
+    cell: str
+    name: str
+    about: str
+    sized: object
+    width: float | None = None
+    passes: int | None = None
+    seconds: float | None = None
+    reason: str = ""
+    checks: dict = dataclasses.field(default_factory=dict)
+
+    @property
+    def routed(self):
+        return self.width is not None
+
+    @property
+    def passed(self):
+        return self.routed and all(self.checks.get(check) == "pass" for check in CHECKS)
+
+
+def variants(cell, template):
+    """The size set, every device at its row's least and at its widest finger, and one device two fingers more."""
+    least = template.least_width * DBU
+
+    def sized(suffix, about, change):
+        devices = [dataclasses.replace(device, **change(device)) for device in cell.devices]
+        return Variant(cell.name, f"{cell.name}_{suffix}", about,
+                       dataclasses.replace(cell, name=f"{cell.name}_{suffix}", devices=devices))
+
+    found = [sized("sizes", "the size set", lambda device: {}),
+             sized("least", f"every finger {least:.2f} um", lambda device: {"width": least}),
+             sized("widest", "every finger at its row's widest",
+                   lambda device: {"width": template.greatest_width(device.kind) * DBU})]
+    name = MORE_FINGERS.get(cell.family.NAME)
+    if name is None or name not in {device.name for device in cell.devices}:
+        raise SweepError(f"{cell.name}: no device is named for two more fingers in family {cell.family.NAME}")
+    found.append(sized("fingers", f"{name} at {cell.device(name).fingers + 2} fingers",
+                       lambda device: {"fingers": device.fingers + 2} if device.name == name else {}))
+    return found
+
+
+def draw(variant, order, out):
+    """Route, compact and draw one variant in the committed order, and write its layout, schematic and LEF."""
+    try:
+        generated = generate(variant.sized, order)
+    except (PlacementError, RoutingError, CompactionError, DrawError, LefError) as error:
+        variant.reason = str(error)
+        return variant
+    variant.seconds = generated.route_seconds + generated.compaction.seconds
+    variant.width = generated.width_um
+    variant.passes = generated.passes
+    generated.layout.write(str(out / "gds" / f"{variant.name}.gds"))
+    (out / "lef" / f"{variant.name}.lef").write_text(generated.lef)
+    write_schematic(variant.sized, out / "spice" / f"{variant.name}.spice")
+    return variant
+
+
+def configuration(names, out):
+    quoted = ", ".join(f'"{name}"' for name in names)
+    return (f"# written by gavrel sweep for its own signoff run\n"
+            f'include = "signoff/gavrel.limits.toml"\n'
+            f'name = "{NAME}"\n\n'
+            f"[library]\n"
+            f"cells = [{quoted}]\n"
+            f'layout = "{out}/gds/{{cell}}.gds"\n'
+            f'schematic = "{out}/spice/{{cell}}.spice"\n'
+            f'lef = ["{out}/lef/{{cell}}.lef"]\n')
+
+
+def judged(report_path, names):
+    """Status of drc and lvs of each cell, from signoff's report; an item that is missing fails."""
+    try:
+        report = json.loads(Path(report_path).read_text())
+        checks = report["checks"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SweepError(f"signoff report {report_path} cannot be read ({error})") from None
+    found = {name: {} for name in names}
+    for check in CHECKS:
+        if check not in checks:
+            raise SweepError(f"signoff report {report_path} has no {check} check")
+        items = {item.get("name"): item for item in checks[check].get("items", [])}
+        for name in names:
+            mine = [item for key, item in items.items() if key == name or str(key).startswith(name + "/")]
+            if not mine:
+                found[name][check] = "not judged"
+            elif all(item.get("status") == "pass" for item in mine):
+                found[name][check] = "pass"
+            else:
+                failed = next(item for item in mine if item.get("status") != "pass")
+                found[name][check] = f"fail ({failed.get('text', '')[:60]})"
+    return found
+
+
+def table(rows):
+    lines = ["..",
+             "   Generated by `make sweep` (gavrel sweep --report doc/sweep.rst) from the committed size sets and",
+             "   orders, and included by the manual.",
+             "",
+             ".. list-table::",
+             "   :header-rows: 1",
+             "",
+             "   * - cell",
+             "     - variant",
+             "     - width (um)",
+             "     - passes",
+             "     - route and compaction (core-s)",
+             "     - drc",
+             "     - lvs"]
+    for row in rows:
+        routed = row.routed
+        lines += [f"   * - {row.cell}", f"     - {row.about}",
+                  f"     - {row.width:.2f}" if routed else "     - not routed",
+                  f"     - {row.passes}" if routed else "     -",
+                  f"     - {row.seconds:.1f}" if routed else "     -",
+                  *[f"     - {row.checks.get(check, 'not run')}" for check in CHECKS]]
+    unrouted = [row for row in rows if not row.routed]
+    if unrouted:
+        lines += ["", "Not routed:", ""] + [f"* {row.name}: {row.reason[:200]}" for row in unrouted]
+    return "\n".join(lines) + "\n"
+
+
+def run(sources, out, report, signoff="signoff"):
+    template = build_template(load_rules())
+    out = Path(out)
+    for folder in ("gds", "lef", "spice"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    rows = []
+    for source in sources:
+        cell = build(source, template.finger_limits())
+        order = load_order(order_path(source), cell.name)
+        for variant in variants(cell, template):
+            rows.append(draw(variant, order, out))
+            row = rows[-1]
+            state = (f"{row.width:.2f} um, {row.passes} passes, {row.seconds:.1f} core-s" if row.routed
+                     else f"not routed ({row.reason[:100]})")
+            print(f"{row.name}: {row.about}, {state}")
+
+    names = [row.name for row in rows if row.routed]
+    if names:
+        config = out / f"{NAME}.toml"
+        config.write_text(configuration(names, out))
+        finished = subprocess.run([signoff, "run", str(config), "--only", ",".join(CHECKS)])
+        if finished.returncode not in (0, 1):
+            raise SweepError(f"signoff run {config} ended with exit status {finished.returncode}")
+        for name, checks in judged(Path("build") / "signoff" / NAME / "report.json", names).items():
+            next(row for row in rows if row.name == name).checks = checks
+    if report:
+        Path(report).write_text(table(rows))
+    for row in rows:
+        if not row.passed:
+            found = row.reason or "; ".join(f"{check} {state}" for check, state in row.checks.items())
+            print(f"plan:sweep:{row.name}  {found}")
+    return 0 if all(row.passed for row in rows) else 1

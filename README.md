@@ -33,6 +33,7 @@ The Python packages are klayout, numpy, scipy, matplotlib and pytest. `make` ins
 |---|---|
 | `make place` | searches row orders for every size set and writes the chosen one beside it (cells/<cell>.order.toml), to be committed; a report target, never run by CI |
 | `make ratios` | the write check and dominance of every size set's schematic at 45 process, supply and temperature points, written to doc/ratios.rst; a report target, never run by CI |
+| `make sweep` | every latch in its committed order at its size set, with every finger at its row's least and at its widest width, and with one device two fingers more; each variant is routed, compacted and judged by `signoff run --only drc,lvs` (configuration build/sweep/sweep.toml), and the table goes to doc/sweep.rst; a report target, never run by CI |
 | `make hits-report` | the hit benches with every case searched, at tt and ss (`signoff sim ... -D search=--full`), written to doc/hits.rst; a report target, never run by CI |
 | `make cells` | schematic, layout, LEF and the manual's pin and device tables of every size set under cells/, placed in its committed order, routed and compacted, into build/; prints each cell's width as routed and after compaction and the rules on its critical path |
 | `make access` | `make cells`, then the pin-access array through OpenROAD (`gavrel access`) |
@@ -54,11 +55,11 @@ CI must end within 60 minutes on two cores, so its budget is kept in core-minute
 | Makefile | the targets above |
 | pyproject.toml | package `gavrel` and its five dependencies |
 | .ci/run | the CI script |
-| gavrel/ | tech (rule table, layer map), circuits (families as data: hiper, hipercg, dice), spice (the ngspice runner), netlist (schematic writer), layout (template, placer, placement search, router, compactor, drawing, LEF and pin access, OpenROAD array), benches (write check, dominance and hits), views (the manual's tables), cli |
+| gavrel/ | tech (rule table, layer map), circuits (families as data: hiper, hipercg, dice), spice (the ngspice runner), netlist (schematic writer), layout (template, placer, placement search, router, compactor, drawing, LEF and pin access, OpenROAD array), benches (write check, dominance and hits), views (the manual's tables), sweep (the width sweep), cli |
 | cells/ | the size sets, one TOML file a cell, and beside each its committed row order (`<cell>.order.toml`, written by `make place`). An entry such as `MP4:s` stands for every finger of MP4, their sources and drains alternating from the side written, and the entries at one index of the n and p rows share a group of gate columns as wide as the wider entry. |
 | lib/ | committed views: lib/spice (schematics) and lib/lef |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the library manual, its generated tables (doc/tables, doc/ratios.rst, doc/hits.rst) and the design review table |
+| doc/ | the library manual, its generated tables (doc/tables, doc/ratios.rst, doc/hits.rst, doc/sweep.rst) and the design review table |
 | tests/ | unit tests, and tests/cases for inputs that the project writes: hand-written placements of the router's tests (routing/), planted LEF files of the access array (access/), a planted size set that the write check fails (ratios/), and the schematic probes of the second review, run outside CI (review/); tests/faults for the planted faults that signoff's faults check applies |
 | build/ | everything built, never committed |
 
