@@ -390,11 +390,13 @@ All cases of one stored value run in one ngspice process, and each search in one
 hits_hiper_lat, hits_hipercg_lat, hits_dice_lat and hits_kit_dlhq (sg13g2_dlhq_1, held with GATE low), run at tt and
 ss on the netlists that signoff extracts. Each prints its ngspice runs and core-seconds.
 
-In the ``make hits-report`` run of 2026-12-20 on the compacted layouts no hit up to 100 fC upset a Gavrel latch at
-tt or ss, and no int2 or int3 hit lost int1a or int1b. The least critical charges are those of a glitch on Q that the
-latch recovers from. The kit's latch was upset by 9 of its cases at each corner. Before compaction the same report
-gave ga_hiper_lat_1 28.1 fC at tt and 19.5 fC at ss, so compaction raised its least charge by 0.4 fC at each corner,
-about the 2% to which the bisection resolves it.
+In the ``make hits-report`` run of 2026-12-20 on the layouts in the orders of the compacted-width search, no hit up
+to 100 fC upset a Gavrel latch at tt or ss, and no int2 or int3 hit lost int1a or int1b. The least critical charges
+are those of a glitch on Q that the latch recovers from. The kit's latch was upset by 9 of its cases at each corner.
+Before compaction the same report gave ga_hiper_lat_1 28.1 fC at tt and 19.5 fC at ss, so compaction raised its
+least charge by 0.4 fC at each corner, about the 2% to which the bisection resolves it. The new order of
+ga_dice_lat_1 lowered its least charges from 45.3 and 28.1 fC to 44.5 and 27.0 fC, and those of ga_hipercg_lat_1
+stayed at 26.2 and 18.4 fC.
 
 .. list-table::
    :header-rows: 1
@@ -417,8 +419,8 @@ about the 2% to which the bisection resolves it.
      - qint
    * - ga_dice_lat_1
      - 0, 0
-     - 45.3
-     - 28.1
+     - 44.5
+     - 27.0
      - n1 at tt, and ckb_1, which opens the transfer gate of n1, at ss
    * - sg13g2_dlhq_1
      - 9, 9
@@ -513,8 +515,8 @@ netlist.
 Sign-off status
 ---------------
 
-The last ``signoff run signoff/gavrel.toml`` in the working copy, on 2026-12-20 after compaction, ended with this
-verdict::
+The last ``signoff run signoff/gavrel.toml`` in the working copy, on 2026-12-20 in the orders of the compacted-width
+search, ended with this verdict::
 
    SIGNOFF OPEN gavrel (not signed off): 9 passed; open: routed, logic, liberty, arcs, spec; not applicable: goals
 
