@@ -418,8 +418,9 @@ dominance of ``make ratios``. The architecture is unchanged. Four things were fo
      - Partly. The search that ranks by compacted width (RW-1) reached 2 Via1 again, now a strap on n2 from track 1
        to track 5 that ends 0.63 um from the bottom edge and 0.99 um from the top, 0.485 um clear of the pads. The
        Metal2 stays on signoff/pending (plan:metal2:ga_dice_lat_1).
-     - tests/test_layout.py holds every cell's Metal2 nets to its pending row. The clearance to the pads is worked
-       out by hand from the architecture's 0.145 um and is not checked by any run until the routed block exists.
+     - tests/test_layout.py holds every cell's Metal2 nets to its pending row. The clearance to the pads follows
+       from the strap's extent and the 0.145 um of the plan's Routing section, and no run checks it until the
+       routed block exists.
    * - HD-3
      - The narrowing step removed one empty column at a time from the first run of the order and spent its twelve
        tries there, so it never reached the other runs.

@@ -270,12 +270,7 @@ def _spacing(sketch, rules, grid, corners=None):
                 if dy[a, b] <= 0 and (same and (layer == "activ" or one.net == other.net) or rule == "Gat.d"):
                     continue
                 if cornered and -gap >= _nm(rules, WIDTH[layer], grid):
-                    # one above the other: the drawing fills the gap between them, so their overlap in x stays a
-                    # line of least width
-                    least = _nm(rules, WIDTH[layer], grid)
-                    for start, end in ((right.left, left.right), (left.left, right.right)):
-                        found.append(Constraint(start.var, end.var, least + start.offset - end.offset,
-                                                f"{WIDTH[layer]} (joined)", about))
+                    found.extend(_overlap(left, right, layer, rules, grid, about))
                     continue
                 if dy[a, b] > 0 and joined and not cornered:
                     continue
@@ -292,10 +287,7 @@ def _spacing(sketch, rules, grid, corners=None):
                 continue
             if cornered:
                 # the drawing does not join them, so they keep the space as the deck measures it, or overlap
-                least = _nm(rules, WIDTH[layer], grid)
-                corners.append([Constraint(start.var, end.var, least + start.offset - end.offset,
-                                           f"{WIDTH[layer]} (joined)", about)
-                                for start, end in ((right.left, left.right), (left.left, right.right))])
+                corners.append(_overlap(left, right, layer, rules, grid, about))
                 space_here = _up(math.sqrt(space_here ** 2 - int(dy[a, b]) ** 2), grid)
                 found.append(Constraint(left.right.var, right.left.var,
                                         space_here + left.right.offset - right.left.offset, f"{named} (corner)", about,
@@ -304,6 +296,14 @@ def _spacing(sketch, rules, grid, corners=None):
             found.append(Constraint(left.right.var, right.left.var, space_here + left.right.offset - right.left.offset,
                                     named, about))
     return found
+
+
+def _overlap(left, right, layer, rules, grid, about):
+    """Two pieces of one net, one above the other, that overlap in x by the layer's least width, so that the drawing
+    fills the gap between them with a line that wide."""
+    least = _nm(rules, WIDTH[layer], grid)
+    return [Constraint(start.var, end.var, least + start.offset - end.offset, f"{WIDTH[layer]} (joined)", about)
+            for start, end in ((right.left, left.right), (left.left, right.right))]
 
 
 def _covered(shapes, boxes, a, b, dx, dy, space, grid, rule):
@@ -513,8 +513,8 @@ def _cell_edges(sketch, rules, grid):
 def constraints(sketch, rules, corners=None):
     """Every rule that the drawing obeys, as difference constraints between x variables.
 
-    Pairs of one net at a corner are kept apart; the constraints that would join each instead are appended to
-    corners, in the order of the pairs' own constraints.
+    Pairs of one net at a corner are kept apart, and the constraints that would join each of them instead are
+    appended to corners, where the pair's own constraint points.
     """
     try:
         rules.require(*NEEDED)
