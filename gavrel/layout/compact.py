@@ -235,13 +235,18 @@ def _spacing(sketch, rules, grid, corners=None):
             wide_second = np.array([_fixed_width(sketch.shapes[i]) > least for i in second])
             limit[wide_first[:, None] | wide_second[None, :]] = _nm(rules, wide_rule, grid)
         near = dy < limit
-        pieces = None
+        members, pieces = None, None
         if same:
             near &= np.triu(np.ones(near.shape, dtype=bool), 1)
             # one diffusion strip is one conductor, whatever its fingers' widths
             strips = _components(first_boxes, [None] * len(first)) if layer == "activ" else None
             if layer in JOINED:
-                pieces = [sketch.shapes[index] for index in first]
+                # drawn pieces that hang on one variable, by that variable and their net
+                members = [sketch.shapes[item] for item in first]
+                pieces = {}
+                for index, shape in enumerate(members):
+                    if shape.drawn and shape.left.var == shape.right.var:
+                        pieces.setdefault((shape.left.var, shape.net), []).append(index)
         for a, b in zip(*np.nonzero(near)):
             i, j = first[a], second[b]
             one, other = sketch.shapes[i], sketch.shapes[j]
@@ -254,7 +259,7 @@ def _spacing(sketch, rules, grid, corners=None):
             # pieces of one net that meet only at a corner are not joined by the drawing
             cornered = joined and one.drawn and other.drawn and dy[a, b] > 0
             if cornered and -int(dx[a, b]) < _nm(rules, WIDTH[layer], grid):
-                kept = _covered(pieces, first_boxes, a, b, dx, dy, space, grid, rule)
+                kept = _covered(members, pieces, first_boxes, a, b, dx, dy, space, grid, rule)
                 if kept is not None:
                     found.extend(kept)
                     cornered = False
@@ -306,7 +311,7 @@ def _overlap(left, right, layer, rules, grid, about):
             for start, end in ((right.left, left.right), (left.left, right.right))]
 
 
-def _covered(shapes, boxes, a, b, dx, dy, space, grid, rule):
+def _covered(shapes, pieces, boxes, a, b, dx, dy, space, grid, rule):
     """Constraints that keep the corner between two same-net pieces filled, or None where nothing fills it.
 
     The corner is filled where a piece on the same variable as one of them reaches into the y range of the other
@@ -317,9 +322,9 @@ def _covered(shapes, boxes, a, b, dx, dy, space, grid, rule):
         var = shapes[own].left.var
         if shapes[own].right.var != var:
             continue
-        for index, piece in enumerate(shapes):
-            if (index in (a, b) or not piece.drawn or piece.net != shapes[own].net or piece.left.var != var
-                    or piece.right.var != var or dx[index, own] > 0 or dy[index, own] > 0 or dy[index, far] > 0
+        for index in pieces.get((var, shapes[own].net), ()):
+            piece = shapes[index]
+            if (index in (a, b) or dx[index, own] > 0 or dy[index, own] > 0 or dy[index, far] > 0
                     or dx[index, far] >= space):
                 continue
             if dx[index, far] <= 0:
