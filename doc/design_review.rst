@@ -434,8 +434,10 @@ dominance of ``make ratios``. The architecture is unchanged. Four things were fo
        70 passes (15.7 and 13.8 core-seconds in the CI run on two cores), over the budget's 10 a latch.
      - medium
      - Every route of the search and of the build is limited to 40 passes, and the committed orders converge in 13
-       (ga_hiper_lat_1), 37 (ga_hipercg_lat_1) and 14 (ga_dice_lat_1). Routing is no less brittle (RW-1), but an
-       order that stops converging now fails ``make cells``.
+       (ga_hiper_lat_1), 37 (ga_hipercg_lat_1) and 14 (ga_dice_lat_1). In the CI run of 2026-12-20 on two cores
+       their routing and compaction took 2.5, 9.5 and 4.9 core-seconds, within the budget's 10 a latch, so
+       plan:budget:cell_route was dropped. Routing is no less brittle (RW-1), but an order that stops converging
+       now fails ``make cells``.
      - tests/test_search.py (the room tests); the cells stage of CI, which prints each cell's passes and route and
        compaction core-seconds.
 

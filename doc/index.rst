@@ -527,5 +527,5 @@ The open checks fail on items that are listed, with their reasons, on ``signoff/
 block, the Verilog models, the Liberty files and their arcs, and the specification's rows whose cells or benches do
 not exist yet (the held-clock, dominance and write benches on the extracted netlists, and the flip-flop). In the CI
 run of the same revision on a clean clone, which has no lock to compare, the verdict read 8 passed with lock not
-applicable, and ``make access`` routed 1432 instances (each cell in four flips at seven offsets, among kit cells) with
+applicable, and ``make access`` routed 1402 instances (each cell in four flips at seven offsets, among kit cells) with
 no violation and no pin-access error.
