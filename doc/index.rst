@@ -459,7 +459,8 @@ every finger at its row's least width (0.30 um), every finger at its row's wides
 loader), and one device two fingers more (MP2 of the HiPeR latches and MPL1 of DICE, each a storage-loop pMOS
 inside its row). Each variant is routed within the build's 40 passes, compacted and drawn, and then judged by
 ``signoff run --only drc,lvs`` on a configuration of its own (build/sweep/sweep.toml). A variant that fails is
-listed on signoff/pending with its reason. The sweep is a report target and CI does not run it.
+listed on signoff/pending with its reason, and the command then exits with 1. The sweep is a report target and
+CI does not run it.
 
 .. include:: sweep.rst
 

@@ -33,7 +33,7 @@ The Python packages are klayout, numpy, scipy, matplotlib and pytest. `make` ins
 |---|---|
 | `make place` | searches row orders for every size set and writes the chosen one beside it (cells/<cell>.order.toml), to be committed; a report target, never run by CI |
 | `make ratios` | the write check and dominance of every size set's schematic at 45 process, supply and temperature points, written to doc/ratios.rst; a report target, never run by CI |
-| `make sweep` | every latch in its committed order at its size set, with every finger at its row's least and at its widest width, and with one device two fingers more; each variant is routed, compacted and judged by `signoff run --only drc,lvs` (configuration build/sweep/sweep.toml), and the table goes to doc/sweep.rst; a report target, never run by CI |
+| `make sweep` | every latch in its committed order at its size set, with every finger at its row's least and at its widest width, and with one device two fingers more; each variant is routed, compacted and judged by `signoff run --only drc,lvs` (configuration build/sweep/sweep.toml), and the table goes to doc/sweep.rst; it exits with 1 while a variant fails, and today five do (listed on signoff/pending); a report target, never run by CI |
 | `make hits-report` | the hit benches with every case searched, at tt and ss (`signoff sim ... -D search=--full`), written to doc/hits.rst; a report target, never run by CI |
 | `make cells` | schematic, layout, LEF and the manual's pin and device tables of every size set under cells/, placed in its committed order, routed and compacted, into build/; prints each cell's width as routed and after compaction and the rules on its critical path |
 | `make access` | `make cells`, then the pin-access array through OpenROAD (`gavrel access`) |
