@@ -438,8 +438,9 @@ dominance of ``make ratios``. The architecture is unchanged. Four things were fo
        their routing and compaction took 2.5, 9.5 and 4.9 core-seconds, within the budget's 10 a latch, so
        plan:budget:cell_route was dropped. Routing is no less brittle (RW-1), but an order that stops converging
        now fails ``make cells``.
-     - tests/test_search.py (the room tests); the cells stage of CI, which prints each cell's passes and route and
-       compaction core-seconds.
+     - tests/test_search.py (the room tests); tests/test_cli.py::test_order_that_does_not_converge_fails_in_one_line
+       (the previous order of ga_hipercg_lat_1); the cells stage of CI, which prints each cell's passes and route
+       and compaction core-seconds.
 
 Routing with room and the width sweep
 -------------------------------------

@@ -64,6 +64,26 @@ def test_bad_size_set_leaves_no_traceback(tmp_path):
     assert result.stderr.strip() == f"gavrel cells: size set {path}: no size for MN3"
 
 
+def test_order_that_does_not_converge_fails_in_one_line(tmp_path, capsys):
+    # the previous order of ga_hipercg_lat_1 took 94 passes, more than a build allows
+    import tomllib
+
+    from gavrel.circuits import build
+    from gavrel.layout.placer import group, order_path, write_order
+
+    sizes = tmp_path / "ga_hipercg_lat_1.toml"
+    sizes.write_text((REPOSITORY / "cells" / "ga_hipercg_lat_1.toml").read_text())
+    before = tomllib.loads((REPOSITORY / "tests" / "cases" / "orders" / "ga_hipercg_lat_1.toml").read_text())
+    cell = build(sizes)
+    columns = {row: before[row] for row in ("n", "p")}
+    write_order(order_path(sizes), cell.name, group(columns, {device.name: device.fingers for device in cell.devices}),
+                "the previous order of ga_hipercg_lat_1, for a test")
+    assert main(["cells", str(sizes), "--out", str(tmp_path / "build")]) == 2
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("gavrel cells: no legal routing after 40 passes"), lines
+    assert not list((tmp_path / "build" / "gds").glob("*.gds"))
+
+
 # the write and dominance table of make ratios
 
 def planted_row(fractions, faults=()):
