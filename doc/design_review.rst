@@ -434,9 +434,9 @@ dominance of ``make ratios``. The architecture is unchanged. Four things were fo
        70 passes (15.7 and 13.8 core-seconds in the CI run on two cores), over the budget's 10 a latch.
      - medium
      - Every route of the search and of the build is limited to 40 passes, and the committed orders converge in 13
-       (ga_hiper_lat_1), 37 (ga_hipercg_lat_1) and 14 (ga_dice_lat_1). In the CI run of 2026-12-20 on two cores
-       their routing and compaction took 2.5, 9.5 and 4.9 core-seconds, within the budget's 10 a latch, so
-       plan:budget:cell_route was dropped. Routing is no less brittle (RW-1), but an order that stops converging
+       (ga_hiper_lat_1), 37 (ga_hipercg_lat_1) and 14 (ga_dice_lat_1). In two CI runs of 2026-12-20 on two cores
+       their routing and compaction took 2.5 and 3.0, 9.5 and 11.7, and 4.9 and 6.8 core-seconds, so
+       ga_hipercg_lat_1 is at the budget's 10 a latch and stays on signoff/pending (plan:budget:cell_route). Routing is no less brittle (RW-1), but an order that stops converging
        now fails ``make cells``.
      - tests/test_search.py (the room tests); tests/test_cli.py::test_order_that_does_not_converge_fails_in_one_line
        (the previous order of ga_hipercg_lat_1); the cells stage of CI, which prints each cell's passes and route
