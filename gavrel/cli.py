@@ -15,9 +15,9 @@ from gavrel.layout.compact import CompactionError
 from gavrel.layout.draw import DrawError
 from gavrel.layout.lef import LefError, pin_nets
 from gavrel.layout.placer import PlacementError, load_order, order_path, write_order
-from gavrel.layout.router import RoutingError
-from gavrel.layout.search import CANDIDATES, MOVES, PASSES, ROUTED, SEEDS, STEPS, SearchError, choose
-from gavrel.layout.template import DBU, build_template
+from gavrel.layout.router import PASSES, RoutingError
+from gavrel.layout.search import CANDIDATES, MOVES, ROUTED, SEEDS, STEPS, SearchError, choose
+from gavrel.layout.template import build_template
 from gavrel.netlist.spice import schematic, write_schematic
 from gavrel.tech import load_layers, load_rules
 from gavrel.views.tables import cell_tables
@@ -85,9 +85,9 @@ def place(arguments):
                    f"--candidates {arguments.candidates} --passes {arguments.passes} --steps {arguments.steps}")
         comment = (f"row orders of {cell.name}, written by `{command}` (make place)\n"
                    f"candidate {index} of {total}, routed with {best.widenings} widenings and improved by single "
-                   f"moves: {best.describe(DBU)}")
+                   f"moves: {best.describe()}")
         write_order(order_path(source), cell.name, best.order, comment)
-        print(f"{cell.name}: wrote {order_path(source)}, {best.describe(DBU)}")
+        print(f"{cell.name}: wrote {order_path(source)}, {best.describe()}")
     return 0
 
 

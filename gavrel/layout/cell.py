@@ -7,7 +7,6 @@ from gavrel.layout.draw import draw_cell
 from gavrel.layout.lef import PIN_ACCESS, LefError, access_points, flow_via, pin_nets, write_lef
 from gavrel.layout.placer import place
 from gavrel.layout.router import route
-from gavrel.layout.search import PASSES
 from gavrel.layout.template import build_template
 from gavrel.tech import load_layers, load_rules
 
@@ -59,7 +58,7 @@ def generate(cell, order, kit="ihp-sg13g2"):
     placement = place(cell, template, order)
     via = flow_via()
     start = time.process_time()
-    grid, routes, passes = route(placement, via, PASSES)
+    grid, routes, passes = route(placement, via)
     seconds = time.process_time() - start
     canvas, sketch, compaction = draw_cell(cell.name, placement, grid, routes, layers, via)
     family = cell.family

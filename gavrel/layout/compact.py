@@ -258,7 +258,8 @@ def _spacing(sketch, rules, grid, corners=None):
             joined = same and layer in JOINED and one.net is not None and one.net == other.net
             # pieces of one net that meet only at a corner are not joined by the drawing
             cornered = joined and one.drawn and other.drawn and dy[a, b] > 0
-            if cornered and -int(dx[a, b]) < _nm(rules, WIDTH[layer], grid):
+            overlapped = cornered and -gap >= _nm(rules, WIDTH[layer], grid)
+            if cornered and not overlapped:
                 kept = _covered(members, pieces, first_boxes, a, b, dx, dy, space, grid, rule)
                 if kept is not None:
                     found.extend(kept)
@@ -274,7 +275,7 @@ def _spacing(sketch, rules, grid, corners=None):
                 # shapes that overlap as routed are one conductor, or a gate over its diffusion
                 if dy[a, b] <= 0 and (same and (layer == "activ" or one.net == other.net) or rule == "Gat.d"):
                     continue
-                if cornered and -gap >= _nm(rules, WIDTH[layer], grid):
+                if overlapped:
                     found.extend(_overlap(left, right, layer, rules, grid, about))
                     continue
                 if dy[a, b] > 0 and joined and not cornered:

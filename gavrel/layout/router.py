@@ -19,7 +19,8 @@ STRAP_STEP = 1.5
 PIN = 1.0
 STUB = 0.5
 
-PASSES = 200
+# a cell's committed order must converge within this many passes, in the search and in every build
+PASSES = 40
 SEED = 1
 HISTORY = 1.0
 PRESENT_START = 0.5

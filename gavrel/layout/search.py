@@ -7,7 +7,7 @@ from gavrel.layout.compact import CompactionError, least_width
 from gavrel.layout.draw import DrawError, sketch
 from gavrel.layout.lef import flow_via
 from gavrel.layout.placer import GAP, ROWS, SUPPLIES, PlacementError, group, place
-from gavrel.layout.router import Grid, Router, RoutingError
+from gavrel.layout.router import PASSES, Grid, Router, RoutingError
 from gavrel.layout.template import DBU
 
 SEED = 1
@@ -17,8 +17,7 @@ END_TEMPERATURE = 0.05
 CANDIDATES = 14
 SEEDS = 7
 ROUTED = CANDIDATES
-# a committed order must converge within this many passes; one that does not is given more room
-PASSES = 40
+# a candidate that does not converge within the passes is given more room, this many times at most
 WIDENINGS = 3
 STEPS = 6
 
@@ -65,8 +64,8 @@ class Routed:
         """Fewer Via1 first, then the compacted width on whole sites, the least width, passes and wire."""
         return (self.vias, self.width, self.least, self.passes, round(self.cost, 6))
 
-    def describe(self, dbu):
-        return (f"{self.vias} Via1, {self.width * dbu:.2f} um compacted ({self.least * dbu:.3f} um least) "
+    def describe(self):
+        return (f"{self.vias} Via1, {self.width * DBU:.2f} um compacted ({self.least * DBU:.3f} um least) "
                 f"on {self.columns} gate columns in {self.passes} passes")
 
 
@@ -382,7 +381,7 @@ def choose(cell, template, moves=MOVES, candidates=CANDIDATES, routed=ROUTED, pa
                    f"({reason[:100]})")
             continue
         report(f"candidate {index}: score {candidate.score:.0f}, {candidate.width} columns, "
-               f"{outcome.widenings} widenings, {outcome.describe(DBU)}")
+               f"{outcome.widenings} widenings, {outcome.describe()}")
         if len(found) < routed:
             found.append((outcome.rank, index, candidate, outcome))
     if not found:
@@ -404,5 +403,5 @@ def choose(cell, template, moves=MOVES, candidates=CANDIDATES, routed=ROUTED, pa
             break
         _, number, best = min(better, key=lambda item: (item[0], item[1]))
         pairs, prefer, _ = moves_here[number]
-        report(f"step {step}: {best.describe(DBU)}")
+        report(f"step {step}: {best.describe()}")
     return best, index, len(ranked)
