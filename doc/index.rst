@@ -379,8 +379,9 @@ Q included, with both stored values.
 
 The bench writes the stored value while the latch is transparent, latches it at 1 ns, sets D to the opposite value at
 1.5 ns, which is the worst case for every write path, and fires the hit at 2 ns. Q is watched for 20 ns after it, and
-the time step is held to 5 ps for the first 2 ns by breakpoints. A case is an upset when Q is wrong at the end, and a
-glitch when Q crosses half of vdd and comes back. Each case first runs at q_max (100 fC). The critical charge of a case
+the time step is held to 5 ps for the first 2 ns by breakpoints. A case is an upset when Q is wrong at the end of
+those 20 ns, and a glitch when Q crosses half of vdd and comes back. The no-upset rows are judged at that time only.
+A hit that leaves ``qint`` floating with Q still right passes them, and the held-clock benches below test for it. Each case first runs at q_max (100 fC). The critical charge of a case
 that disturbs Q is the least charge that takes Q across half of vdd, found by bisection to 2% or 0.2 fC. In CI a case is
 searched only when it disturbs Q at the least charge found so far, so only the least critical charge of the cell is
 exact there. ``make hits-report`` searches every case. For the HiPeR latches the bench also counts ``int1_lost``, the
@@ -431,6 +432,102 @@ stayed at 26.2 and 18.4 fC.
 Each case of each cell, with the critical charge at both corners, is in the generated table below.
 
 .. include:: hits.rst
+
+Held clock
+~~~~~~~~~~
+
+In the HiPeR latch a hit can flip the second loop (int2 and int3) while Q stays right. Both stacks of the output
+C-element are then off, ``qint`` keeps its value on its own charge, and Q turns later on leakage alone (the HiPeR
+paper, Section 4). HiPeR-CG's C-elements in I1 and I2 are meant to keep that loop from staying flipped. The
+held-clock benches gated_hiper_lat and gated_hipercg_lat test both latches with the clock held at its latching
+value, at tt and ss on the netlists that signoff extracts.
+
+The cases are every q_max hit on int2 and on int3, in each direction that their diffusions allow and with both stored
+values, and every other hit of the hit bench that leaves int2 and int3 flipped with Q right 20 ns after a q_max hit.
+Each case starts with the hit bench's own run. Every net's voltage at its end starts the later runs (``.ic``), which
+have no hit source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - figure
+     - measurement
+   * - ``undriven``
+     - Cases in which Q crosses half of vdd while i_test (100 nA) is drawn from ``qint`` against its value. The watch
+       is 3 C vdd / (2 i_test), rounded up to a whole ns, so a floating ``qint`` gives way in its first third. C is
+       the capacitance on ``qint`` in the held state, wiring and devices, taken from the imaginary part of its
+       admittance at 1 GHz in the extracted netlist. The bench fails if the watch would pass the 100 us window.
+       hipercg_lat_driven holds ``undriven`` to zero.
+   * - ``loop_qcrit_fc``
+     - The least charge on any net that leaves int2 and int3 flipped with Q right, bisected to 2% or 0.2 fC as the
+       hit bench does. A case is searched only when it flips the loop at the least charge so far. A cell in which no
+       case flips the loop prints q_max.
+   * - ``float_ns``
+     - HiPeR only. The least time from the hit to Q's first crossing of half of vdd, with no i_test, over the cases
+       that flip the loop. The leakage run goes to 100 us after the hit with a largest step of 50 ns, and each case
+       that crosses runs again to 1.2 times its crossing in 1000 steps, because the coarse step puts the crossing up
+       to one step early. A case still held at 100 us prints the window, and a cell in which no case floats prints
+       the window too.
+
+At ss, the case of the least float time also runs once in one stage, with the hit bench's fine step, to 1.25 times
+its two-stage time. The bench fails when Q has not crossed by then or when the two times differ by more than 10%.
+
+In the ``signoff run --only spec`` of 2026-12-20 in the working copy, on the layouts in the orders of the
+compacted-width search, HiPeR-CG's second loop never stayed flipped, so its only cases were the eight int2 and int3
+hits and ``qint`` stayed driven in each. In HiPeR the int2 and int3 hits that flip the loop, and the hits of ckb_b up
+and i1p up (the inner node of I1's pull-up stack), left ``qint`` floating, and Q gave way to i_test in every one of
+those six cases. At ss Q then turned on leakage alone in about 1 us. The one-stage run of ckb_b up (Q = 0) at ss
+crossed at 986.0 ns against 984.5 ns in two stages.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 7 8 10 22 17 18
+
+   * - cell
+     - corner
+     - cases
+     - undriven
+     - loop_qcrit_fc
+     - C on qint, watch
+     - float_ns
+   * - ga_hiper_lat_1
+     - tt
+     - 10
+     - 6
+     - 23.8 (int2 down, Q = 0)
+     - 10.5 fF, 189 ns
+     - 7709 (int2 down, Q = 0)
+   * - ga_hiper_lat_1
+     - ss
+     - 10
+     - 6
+     - 16.7 (int2 down, Q = 0)
+     - 10.4 fF, 170 ns
+     - 984 (ckb_b up, Q = 0)
+   * - ga_hipercg_lat_1
+     - tt
+     - 8
+     - 0
+     - 100, no case flips the loop
+     - 13.2 fF, 237 ns
+     - not measured
+   * - ga_hipercg_lat_1
+     - ss
+     - 8
+     - 0
+     - 100, no case flips the loop
+     - 13.1 fF, 212 ns
+     - not measured
+
+The netlist's capacitors hold 5.3 fF of the capacitance on ``qint`` in ga_hiper_lat_1 and 6.9 fF in
+ga_hipercg_lat_1, and the devices the rest. At tt, three of the six floating cases of ga_hiper_lat_1 still held Q at
+100 us, and at ss one did. The benches took 16 and 19 ngspice runs (120 and 136 core-seconds) for ga_hiper_lat_1 at
+tt and ss, and 6 runs (75 core-seconds) at each corner for ga_hipercg_lat_1.
+
+The planted fault tests/faults/hipercg_plain_loop.patch rewires HiPeR-CG's second loop as the HiPeR latch's plain
+cross-coupled inverters (I2 a plain inverter, I1 the HiPeR latch's clocked inverter), with a row order of its own from
+``make place``. hipercg_lat_driven must fail on it.
 
 
 Write and dominance

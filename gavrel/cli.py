@@ -8,8 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from gavrel import spice, sweep
-from gavrel.benches import BenchError, corner_names, corner_parameter, dominance, hits, write
-from gavrel.circuits import SizeSetError, build
+from gavrel.benches import BenchError, corner_names, corner_parameter, dominance, gated, hits, write
+from gavrel.circuits import SizeSetError, build, load_sizes
 from gavrel.layout import array, generate
 from gavrel.layout.compact import CompactionError
 from gavrel.layout.draw import DrawError
@@ -166,15 +166,23 @@ def ratio_report(rows):
 HIT_SETTINGS = ("NETLIST", "HEADER", "DIR", "VDD", "TAU_COLLECT", "TAU_TRACK", "Q_MAX")
 
 
+def signoff_settings(bench: str, names, numbers) -> tuple[dict, list[float]]:
+    """The settings that signoff gives a command bench, and those of `numbers` as floats."""
+    missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise BenchError(f"{bench}: signoff settings missing: {', '.join('SIGNOFF_' + name for name in missing)}")
+    setting = {name: os.environ[f"SIGNOFF_{name}"] for name in names}
+    try:
+        return setting, [float(setting[name]) for name in numbers]
+    except ValueError as error:
+        raise BenchError(f"{bench}: a signoff setting does not parse ({error})") from None
+
+
 def hit_bench(arguments):
     """The hit bench of one cell at one sign-off corner, as signoff runs it, with its settings from the environment."""
-    missing = [name for name in HIT_SETTINGS if not os.environ.get(f"SIGNOFF_{name}")]
-    if missing:
-        raise BenchError(f"hits: signoff settings missing: {', '.join('SIGNOFF_' + name for name in missing)}")
-    setting = {name: os.environ[f"SIGNOFF_{name}"] for name in HIT_SETTINGS}
+    setting, (vdd, tau_collect, tau_track, q_max) = signoff_settings(
+        "hits", HIT_SETTINGS, ("VDD", "TAU_COLLECT", "TAU_TRACK", "Q_MAX"))
     try:
-        vdd, tau_collect, tau_track, q_max = (float(setting[name]) for name in ("VDD", "TAU_COLLECT", "TAU_TRACK",
-                                                                              "Q_MAX"))
         share = float(os.environ["SIGNOFF_INT1_SHARE"]) if arguments.int1 else None
     except (KeyError, ValueError) as error:
         raise BenchError(f"hits: a signoff setting does not parse ({error})") from None
@@ -193,6 +201,64 @@ def hit_bench(arguments):
         above = f", above {report.above[case] * 1e15:.2f} fC" if case in report.above else ""
         print(f"case {case.name}: {state} at q_max{searched}{above}")
     for name, value in hits.figures(report, vdd, q_max, share).items():
+        print(f"{name} = {value:g}")
+    print(f"runs = {spice.runner.started - runs}")
+    print(f"core_s = {end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime:.1f}")
+    return 0
+
+
+GATED_SETTINGS = HIT_SETTINGS + ("I_TEST", "PROCESS")
+
+
+def gated_bench(arguments):
+    """The held-clock bench of one HiPeR-family latch at one sign-off corner, as signoff runs it."""
+    setting, (vdd, tau_collect, tau_track, q_max, i_test) = signoff_settings(
+        "gated", GATED_SETTINGS, ("VDD", "TAU_COLLECT", "TAU_TRACK", "Q_MAX", "I_TEST"))
+    state = load_sizes(Path("cells") / f"{arguments.cell}.toml").family.STATE
+    check = arguments.float and setting["PROCESS"] == gated.CHECK_PROCESS
+
+    start, runs = resource.getrusage(resource.RUSAGE_CHILDREN), spice.runner.started
+    report = gated.measure(setting["HEADER"], setting["NETLIST"], arguments.cell, vdd, tau_collect, tau_track, q_max,
+                           i_test, state, Path(setting["DIR"]) / "gated", floating=arguments.float, check=check)
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    found = gated.figures(report, vdd, q_max, arguments.float)
+    print(f"C on {gated.STORE}: {found['c_qint_ff']:.2f} fF in the held state (Q = 0: "
+          f"{report.capacitance[0] * 1e15:.2f} fF, Q = 1: {report.capacitance[1] * 1e15:.2f} fF), of which "
+          f"{found['wiring_qint_ff']:.2f} fF in the netlist's capacitors; i_test {i_test * 1e9:g} nA, "
+          f"watch {found['watch_ns']:.0f} ns")
+    for case in report.cases:
+        end_state = report.ends[case]
+        loop = "loop flipped" if end_state.loop_flipped(vdd, state) else "loop held"
+        right = "Q right" if end_state.q_right(vdd) else "Q wrong"
+        watched = report.watched[case]
+        verdict = "undriven, Q changed" if watched.changed(vdd) else "driven"
+        print(f"case {case.name}: {loop}, {right} 20 ns after q_max; {verdict} in the watch "
+              f"({gated.STORE} reached {watched.store_far:.3f} V, Q {watched.q_far:.3f} V)")
+    for case, charge in report.loop.items():
+        print(f"loop {case.name}: least charge {charge * 1e15:.2f} fC")
+    for case, charge in report.above.items():
+        print(f"loop {case.name}: above {charge * 1e15:.2f} fC (not searched)")
+    if not report.loop:
+        print(f"no case leaves the loop flipped with Q right up to q_max, so loop_qcrit_fc is q_max")
+    for case, time in report.floats.items():
+        coarse = report.coarse[case]
+        held = ("held to the window" if time is None
+                else f"{time * 1e9:.1f} ns ({coarse * 1e9:.1f} ns with the coarse step)")
+        print(f"float {case.name}: {held}")
+    if arguments.float:
+        shortest = gated.least(report.floats)
+        if shortest is None:
+            print("no case leaves qint floating, so float_ns is the window")
+        elif shortest[1] is None:
+            print("Q was still held at the end of the window in every case, so float_ns is the window")
+        if report.check:
+            case, two, one = report.check
+            print(f"cross-check {case.name}: {one * 1e9:.1f} ns in one fine-step run against {two * 1e9:.1f} ns "
+                  f"in two stages")
+        elif check:
+            print("no cross-check: no case leaves qint floating")
+    for name, value in found.items():
         print(f"{name} = {value:g}")
     print(f"runs = {spice.runner.started - runs}")
     print(f"core_s = {end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime:.1f}")
@@ -311,6 +377,11 @@ def main(argv=None):
     command.add_argument("--int1", action="store_true", help="report int1_lost (HiPeR families)")
     command.add_argument("--full", action="store_true", help="search every case that disturbs Q")
     command.set_defaults(run=hit_bench)
+
+    command = commands.add_parser("gated", help="the held-clock bench of one HiPeR-family latch, run by signoff")
+    command.add_argument("--cell", required=True)
+    command.add_argument("--float", action="store_true", help="report float_ns, and cross-check it at ss (HiPeR)")
+    command.set_defaults(run=gated_bench)
 
     command = commands.add_parser("hits-table", help="the table of a full hit search, from signoff sim's logs")
     command.add_argument("folder")

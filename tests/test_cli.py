@@ -175,6 +175,25 @@ def test_hit_bench_with_a_garbled_setting(monkeypatch, tmp_path, capsys):
     assert "does not parse" in capsys.readouterr().err
 
 
+def test_gated_bench_without_signoff_settings(monkeypatch, capsys):
+    for name in ("NETLIST", "I_TEST", "PROCESS"):
+        monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
+    assert main(["gated", "--cell", "ga_hipercg_lat_1"]) != 0
+    message = capsys.readouterr().err
+    assert "SIGNOFF_NETLIST" in message and "SIGNOFF_I_TEST" in message and "SIGNOFF_PROCESS" in message
+
+
+def test_gated_bench_with_a_garbled_setting(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(REPOSITORY)
+    settings = {"NETLIST": tmp_path / "cells.spice", "HEADER": tmp_path / "header.spice", "DIR": tmp_path,
+                "VDD": "1.2", "TAU_COLLECT": "2e-10", "TAU_TRACK": "5e-11", "Q_MAX": "1e-13", "I_TEST": "100nA",
+                "PROCESS": "tt"}
+    for name, value in settings.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    assert main(["gated", "--cell", "ga_hipercg_lat_1"]) != 0
+    assert "does not parse" in capsys.readouterr().err
+
+
 HIT_LOG = """case Q up, Q = 0: glitch at q_max, critical 87.50 fC
 case Q down, Q = 0: none at q_max
 case qint down, Q = 0: glitch at q_max, critical 28.14 fC

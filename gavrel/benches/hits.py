@@ -71,13 +71,19 @@ class Report:
 
 def subckt(text: str, cell: str) -> tuple[list[str], list[list[str]]]:
     """Ports and device lines (continuations joined) of one subckt."""
+    ports, devices, _ = read_subckt(text, cell)
+    return ports, devices
+
+
+def read_subckt(text: str, cell: str) -> tuple[list[str], list[list[str]], list[list[str]]]:
+    """Ports, device lines and capacitor and resistor lines (continuations joined) of one subckt."""
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
-    ports, devices, inside = None, [], False
+    ports, devices, passives, inside = None, [], [], False
     for line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -85,10 +91,14 @@ def subckt(text: str, cell: str) -> tuple[list[str], list[list[str]]]:
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
             ports, inside = words[2:], True
         elif inside and words[0].lower() == ".ends":
-            return ports, devices
+            return ports, devices, passives
         elif inside and words[0][0] in "Xx":
             devices.append(words)
-        elif inside and words[0][0] not in "CcRr":
+        elif inside and words[0][0] in "CcRr":
+            if len(words) < 4:
+                raise BenchError(f"hits: line {words[0]} of {cell} has no two nets and a value")
+            passives.append(words)
+        elif inside:
             raise BenchError(f"hits: line {words[0]} of {cell} is of a kind the bench does not read")
     if ports is None:
         raise BenchError(f"hits: no subckt {cell} in the netlist")

@@ -20,7 +20,7 @@ PDK_ROOT must point at the folder that holds ihp-sg13g2, and FLOW_HOME at OpenRO
 | `signoff` | the project's sign-off (DRC, abutment, LVS, extraction, LEF, rebuilt views, originality and the specification's rows) |
 | OpenROAD | `make access`: global and detailed routing of a placed array of every cell among kit cells, from the LEF files |
 | KLayout | klayout.db from PyPI in the venv draws every layout. The kit's KLayout DRC deck is run by `signoff`. |
-| ngspice | the schematic function test, the write check and dominance of `make ratios`, and the hit benches that `signoff` runs on the extracted netlists |
+| ngspice | the schematic function test, the write check and dominance of `make ratios`, and the hit and held-clock benches that `signoff` runs on the extracted netlists |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 
 Only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failing item is listed on signoff/pending, with its reason. CI fails on `SIGNOFF FAIL` and on `SIGNOFF ERROR`.
@@ -44,7 +44,7 @@ The Python packages are klayout, numpy, scipy, matplotlib and pytest. `make` ins
 
 ## CI
 
-.ci/run installs what it uses into a fresh clone (python's venv module where it is missing, and the five packages) and runs `make test`. It prints the time of each stage (install, unit, cells, signoff, access) and their run counts (tests and ngspice runs, cells drawn with their routing passes and route and compaction core-seconds, sign-off checks, instances routed by OpenROAD), then signoff/pending. The run passes only when the unit tests pass, the sign-off ends in `SIGNOFF PASS` or `SIGNOFF OPEN`, and OpenROAD reports no pin-access error and no violation. The sign-off stage runs the hit benches of the three latches and the kit's latch at tt and ss, and the planted MP3 fault, and CI prints their ngspice runs and core-seconds.
+.ci/run installs what it uses into a fresh clone (python's venv module where it is missing, and the five packages) and runs `make test`. It prints the time of each stage (install, unit, cells, signoff, access) and their run counts (tests and ngspice runs, cells drawn with their routing passes and route and compaction core-seconds, sign-off checks, instances routed by OpenROAD), then signoff/pending. The run passes only when the unit tests pass, the sign-off ends in `SIGNOFF PASS` or `SIGNOFF OPEN`, and OpenROAD reports no pin-access error and no violation. The sign-off stage runs the hit benches of the three latches and the kit's latch and the held-clock benches of the two HiPeR latches at tt and ss, and the planted MP3 and plain-loop faults, and CI prints the ngspice runs and core-seconds of each kind of bench.
 
 CI must end within 60 minutes on two cores, so its budget is kept in core-minutes. Two CI runs of 2026-12-20 on clean clones of the orders that the compacted-width search wrote, pinned to two cores with an empty HOME, took 802 and 961 s: install 38 and 38 s, unit tests 80 and 91 s, cells 19 and 24 s (routing and compaction of the three latches 16.9 and 21.5 core-seconds), signoff 485 and 631 s, and access 179 and 176 s. Every stage of the second run was slower by about the same share, so the machine's speed varies between runs. Of the signoff stage the hit benches took 674 and 870 core-seconds in the spec check, and 155 and 199 in the MP3 fault, which reruns the hit benches on a clean copy and the HiPeR bench on the faulted one. The held-clock, dominance, write and double-hit benches and the characteriser, still to come, must fit in the rest.
 
@@ -55,7 +55,7 @@ CI must end within 60 minutes on two cores, so its budget is kept in core-minute
 | Makefile | the targets above |
 | pyproject.toml | package `gavrel` and its five dependencies |
 | .ci/run | the CI script |
-| gavrel/ | tech (rule table, layer map), circuits (families as data: hiper, hipercg, dice), spice (the ngspice runner), netlist (schematic writer), layout (template, placer, placement search, router, compactor, drawing, LEF and pin access, OpenROAD array), benches (write check, dominance and hits), views (the manual's tables), sweep (the width sweep), cli |
+| gavrel/ | tech (rule table, layer map), circuits (families as data: hiper, hipercg, dice), spice (the ngspice runner), netlist (schematic writer), layout (template, placer, placement search, router, compactor, drawing, LEF and pin access, OpenROAD array), benches (write check, dominance, hits and the held clock), views (the manual's tables), sweep (the width sweep), cli |
 | cells/ | the size sets, one TOML file a cell, and beside each its committed row order (`<cell>.order.toml`, written by `make place`). An entry such as `MP4:s` stands for every finger of MP4, their sources and drains alternating from the side written, and the entries at one index of the n and p rows share a group of gate columns as wide as the wider entry. |
 | lib/ | committed views: lib/spice (schematics) and lib/lef |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
@@ -63,4 +63,4 @@ CI must end within 60 minutes on two cores, so its budget is kept in core-minute
 | tests/ | unit tests, and tests/cases for inputs that the project writes: hand-written placements of the router's tests (routing/), planted LEF files of the access array (access/), a planted size set that the write check fails (ratios/), and the schematic probes of the second review, run outside CI (review/); tests/faults for the planted faults that signoff's faults check applies |
 | build/ | everything built, never committed |
 
-Planned and not present yet: the held-clock, delay and energy benches, the characterise and loop modules of gavrel/, the bench decks in benches/, Liberty and Verilog under lib/, the routed block in block/, the cell datasheets in doc/cells/, and tests/fixtures.
+Planned and not present yet: the delay and energy benches, the characterise and loop modules of gavrel/, the bench decks in benches/, Liberty and Verilog under lib/, the routed block in block/, the cell datasheets in doc/cells/, and tests/fixtures.
