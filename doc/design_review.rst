@@ -604,8 +604,8 @@ Review of compaction and the held-clock, spacing, dominance and write benches
 The plan was changed after the three latches were drawn on the whole-cell grid at 1.8 to 2.9 times the area of
 sg13g2_dlhq_1. Routed cells are compacted in x, dominance and the write check become gates on the extracted
 netlists, and the held-clock and double-hit benches were written out. One review of the changed plan against the
-requirements found five faults, and the plan was fixed for each. Compaction and the order entries are built, and
-the other three rows stay open until the benches and the loop that they concern exist.
+requirements found five faults, and the plan was fixed for each. Compaction, the order entries and the held-clock
+benches are built, and CP-3 and CP-5 stay open until the other benches and the loop that they concern exist.
 
 .. list-table::
    :header-rows: 1
@@ -635,7 +635,12 @@ the other three rows stay open until the benches and the loop that they concern 
      - high
      - Every q_max hit on int2 and int3 is always a case, the bench fails with no case, and the watch is at least
        three times C vdd / (2 i_test) from the extracted ``qint`` capacitance.
-     - Open. The held-clock benches of the Release 1 proof will cover it.
+     - gated_hiper_lat and gated_hipercg_lat at tt and ss in CI. Each has the eight int2 and int3 hits, and
+       ga_hiper_lat_1 two more (ckb_b up and i1p up). tests/test_gated.py::test_held_cases_none_fails,
+       test_held_cases_always_int2_and_int3 and test_held_cases_follow_the_diffusions hold the case set, and
+       test_watch_sense drives i_test into a toy latch's floating and resistor-held node at both stored values. The
+       watch was 170 to 237 ns from 10.4 to 13.2 fF (HC-1 below). The plain-loop fault failed hipercg_lat_driven
+       with 8 undriven cases of 12 at tt and at ss in signoff's faults check of the CI run of 2026-12-20.
    * - CP-3
      - The new benches did not fit the budget: every direction combination of a double hit gives about 52
        core-minutes, the float cross-check over 100 us about two core-hours, and a 45-point bench run at both
@@ -644,8 +649,11 @@ the other three rows stay open until the benches and the loop that they concern 
      - Each net of a pair is hit only toward the rail opposite its stored level, a flip-flop pairs only the nets of
        the latch that holds, the cross-check is one case at ss ended at Q's first crossing, and the 45 points are
        split between the corners.
-     - Open. The held-clock, dominance, write and double-hit benches will cover it with their measured run counts,
-       and the budget's recount stays on signoff/pending (plan:budget:two_cores).
+     - Open. The held-clock benches are measured: 16 to 19 runs and 122 to 145 core-seconds for ga_hiper_lat_1 at
+       each corner, 6 runs and 104 to 106 core-seconds for ga_hipercg_lat_1, and 351 for the plain-loop fault at both
+       corners, in the CI run of 2026-12-20. The cross-check is one run at ss. The
+       dominance, write and double-hit benches will add their counts, and the budget's recount stays on
+       signoff/pending (plan:budget:two_cores).
    * - CP-4
      - A committed order listed every finger, so a grid point with MP4 of ga_hiper_lat_1 as 3 fingers instead of 2
        failed with "the order places the wrong number of fingers of MP4", and an odd change moves the nets of the
@@ -665,3 +673,55 @@ the other three rows stay open until the benches and the loop that they concern 
      - The loop runs both benches on each point's extracted netlist, and the schematic run may only screen.
      - Open. The dominance and write benches on the extracted netlists of the Release 1 proof, and the sizing loop
        of Release 2, will cover it.
+
+
+The held-clock benches as built
+-------------------------------
+
+Building the held-clock benches on the extracted latches changed three details of the plan and one of the planted
+fault. Each was found in a run and fixed before the benches went into CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - HC-1
+     - The extracted netlist's capacitors are the wiring alone, 5.3 fF on ``qint`` of ga_hiper_lat_1 and 6.9 fF of
+       ga_hipercg_lat_1, against 10.5 and 13.2 fF with the devices. A watch from the capacitors would keep about
+       half of its threefold margin.
+     - medium
+     - C is the imaginary part of ``qint``'s admittance at 1 GHz over 2 pi f, at the held operating point of each
+       stored value, and the watch takes the larger. The bench prints it beside the capacitors' sum.
+     - tests/test_gated.py::test_capacitance_by_hand (a toy node of 100 fF and the bench's 2 fF on Q read
+       102.8 fF), and the bench's printed C and wiring at each corner.
+   * - HC-2
+     - With the leakage stage's 50 ns step, Q's crossing came up to one step early: 907 ns against 963 ns with a
+       5 ns step at ss, which ran nine times as long. The cross-check would have read 6% against the one-stage run.
+     - medium
+     - Each case that crosses runs again from the same start to 1.2 times its coarse crossing in 1000 steps.
+     - The cross-check at ss in CI (986.0 ns in one stage against 984.5 ns in two for ckb_b up, Q = 0),
+       tests/test_gated.py::test_float_time_by_hand (a toy node of 100 fF discharged by 100 nA crossed at 621 ns
+       against the 600 ns of C times half of vdd over the current, the 2 fF on Q and the devices making up the
+       rest) and
+       test_float_two_stages_against_one.
+   * - HC-3
+     - ngspice's ``stop when`` ends a run with "simulation interrupted", which the project's runner takes for an
+       aborted run, so the one-stage cross-check cannot stop at Q's crossing.
+     - low
+     - The one-stage run goes to 1.25 times the two-stage time, and the bench fails when Q has not crossed by then
+       or when the two differ by more than 10%.
+     - The cross-check at ss in CI, and test_float_two_stages_against_one.
+   * - HC-4
+     - The plain-loop patch in HiPeR-CG's committed order does not route (no legal routing after 40 passes), so the
+       fault's build would fail before its row is simulated.
+     - low
+     - The patch carries a row order of its own, written by ``make place`` on the patched family (14.88 um and
+       2 Via1). It changes the loop's gates only, and no device.
+     - signoff's faults check in CI, which builds the faulted copy with ``make views`` and simulates
+       hipercg_lat_driven on it.
+

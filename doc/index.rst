@@ -473,8 +473,8 @@ have no hit source.
 At ss, the case of the least float time also runs once in one stage, with the hit bench's fine step, to 1.25 times
 its two-stage time. The bench fails when Q has not crossed by then or when the two times differ by more than 10%.
 
-In the ``signoff run --only spec`` of 2026-12-20 in the working copy, on the layouts in the orders of the
-compacted-width search, HiPeR-CG's second loop never stayed flipped, so its only cases were the eight int2 and int3
+In the CI run of 2026-12-20 that added these benches, on the layouts in the orders of the compacted-width search,
+HiPeR-CG's second loop never stayed flipped, so its only cases were the eight int2 and int3
 hits and ``qint`` stayed driven in each. In HiPeR the int2 and int3 hits that flip the loop, and the hits of ckb_b up
 and i1p up (the inner node of I1's pull-up stack), left ``qint`` floating, and Q gave way to i_test in every one of
 those six cases. At ss Q then turned on leakage alone in about 1 us. The one-stage run of ckb_b up (Q = 0) at ss
@@ -522,12 +522,15 @@ crossed at 986.0 ns against 984.5 ns in two stages.
 
 The netlist's capacitors hold 5.3 fF of the capacitance on ``qint`` in ga_hiper_lat_1 and 6.9 fF in
 ga_hipercg_lat_1, and the devices the rest. At tt, three of the six floating cases of ga_hiper_lat_1 still held Q at
-100 us, and at ss one did. The benches took 16 and 19 ngspice runs (120 and 136 core-seconds) for ga_hiper_lat_1 at
-tt and ss, and 6 runs (75 core-seconds) at each corner for ga_hipercg_lat_1.
+100 us, and at ss one did. The benches took 16 and 19 ngspice runs (122 and 145 core-seconds) for ga_hiper_lat_1 at
+tt and ss, and 6 runs (104 and 106 core-seconds) for ga_hipercg_lat_1. A ``signoff run --only spec`` in the working
+copy gave the same figures.
 
 The planted fault tests/faults/hipercg_plain_loop.patch rewires HiPeR-CG's second loop as the HiPeR latch's plain
 cross-coupled inverters (I2 a plain inverter, I1 the HiPeR latch's clocked inverter), with a row order of its own from
-``make place``. hipercg_lat_driven must fail on it.
+``make place``. In the same CI run it had 12 cases at each corner, among them the hits on i2p and i2n of the now plain
+I2, and 8 of them undriven, so it failed hipercg_lat_driven as it must. Its loop charge was 23.5 fC at tt and 16.3 fC
+at ss, close to those of ga_hiper_lat_1.
 
 
 Write and dominance
@@ -613,17 +616,18 @@ netlist.
 Sign-off status
 ---------------
 
-The last ``signoff run signoff/gavrel.toml`` in the working copy, on 2026-12-20 in the orders of the compacted-width
-search, ended with this verdict::
+The CI run of 2026-12-20 on a clean clone of the revision that added the held-clock benches ended with this
+verdict::
 
-   SIGNOFF OPEN gavrel (not signed off): 9 passed; open: routed, logic, liberty, arcs, spec; not applicable: goals
+   SIGNOFF OPEN gavrel (not signed off): 8 passed; open: routed, logic, liberty, arcs, spec; not applicable: lock, goals
 
-The checks lock, drc, abutment, lvs, pex, lef, original, rebuilt and faults pass on the compacted cells. In the spec
-check the rows that the hit benches judge pass at tt and ss: no upset in any of the three latches, and no int1_lost in
-the two HiPeR latches. The planted MP3 fault fails hiper_lat_int1_held, as it must. The library is not signed off.
-The open checks fail on items that are listed, with their reasons, on ``signoff/pending``. These are the routed
-block, the Verilog models, the Liberty files and their arcs, and the specification's rows whose cells or benches do
-not exist yet (the held-clock, dominance and write benches on the extracted netlists, and the flip-flop). In the CI
-run of the same revision on a clean clone, which has no lock to compare, the verdict read 8 passed with lock not
-applicable, and ``make access`` routed 1402 instances (each cell in four flips at seven offsets, among kit cells) with
-no violation and no pin-access error.
+The checks drc, abutment, lvs, pex, lef, original, rebuilt and faults pass on the compacted cells. A clean clone has
+no lock to compare, and ``signoff run --only lock`` in the working copy passes. In the spec check the rows that the
+hit and held-clock benches judge pass at tt and ss: no upset in any of the three latches, no int1_lost in the two
+HiPeR latches, and no undriven case in ga_hipercg_lat_1. The planted MP3 fault fails hiper_lat_int1_held, and the
+plain-loop fault fails hipercg_lat_driven with 8 undriven cases of 12 at each corner, as they must. The library is
+not signed off. The open checks fail on items that are listed, with their reasons, on ``signoff/pending``. These are
+the routed block, the Verilog models, the Liberty files and their arcs, and the specification's rows whose cells or
+benches do not exist yet (the dominance and write benches on the extracted netlists, and the flip-flop). In the same
+run ``make access`` routed 1402 instances (each cell in four flips at seven offsets, among kit cells) with no
+violation and no pin-access error.

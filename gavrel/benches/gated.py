@@ -1,10 +1,5 @@
-"""The held clock of a HiPeR-family latch: after a hit, is `qint` still driven, what least charge leaves the second
-loop (int2 and int3) flipped with Q right, and for how long does Q keep its value on leakage alone (the HiPeR paper,
-Section 4).
-
-Every case starts with the hit bench's own run: the latch written, the clock held, D turned opposite, one hit of
-q_max, 20 ns. Every net's voltage at the end of that run starts the later stages (`.ic`), which run without the hit
-source on a coarse step: the driven watch with i_test against `qint`, and the leakage stage up to the window."""
+"""The held clock of a HiPeR-family latch: after a hit, is `qint` still driven, what least charge leaves int2 and int3
+flipped with Q right, and for how long does Q keep its value on leakage alone (the HiPeR paper, Section 4)."""
 
 import math
 import re
@@ -161,10 +156,7 @@ def watch_length(capacitance: float, vdd: float, i_test: float, window: float = 
 
 def _state_lines(ports, cell: str, stored: int, vdd: float, clock: Clock) -> list[str]:
     """Sources of the held latch: the clock at its holding level and D opposite to the stored value."""
-    wiring_map = {"Q": "q", "D": "d", clock.pin: "gate", "VDD": "vdd", "VSS": "vss"}
-    missing = [port for port in ports if port not in wiring_map]
-    if missing:
-        raise BenchError(f"gated: {cell} has ports the bench does not drive: {', '.join(missing)}")
+    wiring_map = hits.top_nets(cell, ports, clock)
     return [f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0", f"vgate gate 0 {vdd * clock.holds:g}",
             f"vd d 0 {vdd * (1 - stored):g}", f"xdut {' '.join(wiring_map[port] for port in ports)} {cell}",
             f"cq q vss {LOAD:g}"]
@@ -219,20 +211,10 @@ def _floats_condition(stored: int, state: dict) -> str:
 def bisect_control(index: int, stored: int, vdd: float, low: float, high: float, state: dict,
                    end: float = HIT + OBSERVE) -> list[str]:
     """Least charge on one case that leaves the loop flipped with Q right, between a charge that does not and one that
-    does; stops at the hit bench's resolution."""
+    does, searched as the hit bench searches."""
     measures = [f"tran {FINE:g} {end:g} 0 {COARSE:g}", f"meas tran qe find v(q) at={end:g}"]
     measures += [f"meas tran l{number} find v(xdut.{net}) at={end:g}" for number, net in enumerate(LOOP)]
-    tolerance = [f"let tol = {hits.RELATIVE:g} * hi", f"if tol < {hits.ABSOLUTE:g}", f"let tol = {hits.ABSOLUTE:g}",
-                 "end"]
-    return [f"let half = {vdd / 2:g}", f"let lo = {low:g}", f"let hi = {high:g}", *tolerance,
-            "while hi - lo > tol",
-            "let mid = (lo + hi) / 2",
-            f"alterparam charge{index} = $&mid", "reset", *measures,
-            f"if {_floats_condition(stored, state)}", "let hi = mid", "else", "let lo = mid", "end",
-            *tolerance,
-            "end",
-            f"alterparam charge{index} = 0",
-            f'echo "bound {index} $&lo $&hi"']
+    return [f"let half = {vdd / 2:g}", *hits.bisection(index, low, high, measures, _floats_condition(stored, state))]
 
 
 def _start(end: End, found_probes) -> list[str]:

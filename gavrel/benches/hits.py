@@ -139,12 +139,18 @@ class Clock:
     holds: int = 1
 
 
-def deck(header: str, netlist: str, cell: str, ports, stored: int, cases_here: list[Case], vdd: float,
-         tau_collect: float, tau_track: float, control: list[str], clock: Clock = Clock()) -> str:
+def top_nets(cell: str, ports, clock: Clock = Clock()) -> dict[str, str]:
+    """The bench's net on each port of a latch."""
     wiring = {"Q": "q", "D": "d", clock.pin: "gate", "VDD": "vdd", "VSS": "vss"}
     missing = [port for port in ports if port not in wiring]
     if missing:
-        raise BenchError(f"hits: {cell} has ports the bench does not drive: {', '.join(missing)}")
+        raise BenchError(f"{cell} has ports the benches do not drive: {', '.join(missing)}")
+    return wiring
+
+
+def deck(header: str, netlist: str, cell: str, ports, stored: int, cases_here: list[Case], vdd: float,
+         tau_collect: float, tau_track: float, control: list[str], clock: Clock = Clock()) -> str:
+    wiring = top_nets(cell, ports, clock)
     high, low = vdd * stored, vdd * (1 - stored)
     opened, held = vdd * (1 - clock.holds), vdd * clock.holds
     lines = [f"* hits of {cell}, Q held at {stored}", f".include {header}", f".include {netlist}",
@@ -191,20 +197,25 @@ def classify_control(indices, stored: int, charge: float, int1: bool) -> list[st
     return lines
 
 
-def bisect_control(index: int, stored: int, vdd: float, low: float, high: float) -> list[str]:
-    """Least charge on one case that takes Q across half of vdd, between a charge that does not and one that does."""
-    half = vdd / 2
-    crossed = "q_far < half" if stored else "q_far > half"
-    return [f"let half = {half:g}", f"let lo = {low:g}", f"let hi = {high:g}",
-            f"let tol = {RELATIVE:g} * hi", f"if tol < {ABSOLUTE:g}", f"let tol = {ABSOLUTE:g}", "end",
+def bisection(index: int, low: float, high: float, measures: list[str], condition: str) -> list[str]:
+    """Least charge on one case after which `condition` holds, between a charge where it does not and one where it
+    does, to RELATIVE or ABSOLUTE, whichever is larger."""
+    tolerance = [f"let tol = {RELATIVE:g} * hi", f"if tol < {ABSOLUTE:g}", f"let tol = {ABSOLUTE:g}", "end"]
+    return [f"let lo = {low:g}", f"let hi = {high:g}", *tolerance,
             "while hi - lo > tol",
             "let mid = (lo + hi) / 2",
-            f"alterparam charge{index} = $&mid", "reset", *_measure(stored, False),
-            f"if {crossed}", "let hi = mid", "else", "let lo = mid", "end",
-            f"let tol = {RELATIVE:g} * hi", f"if tol < {ABSOLUTE:g}", f"let tol = {ABSOLUTE:g}", "end",
+            f"alterparam charge{index} = $&mid", "reset", *measures,
+            f"if {condition}", "let hi = mid", "else", "let lo = mid", "end",
+            *tolerance,
             "end",
             f"alterparam charge{index} = 0",
             f'echo "bound {index} $&lo $&hi"']
+
+
+def bisect_control(index: int, stored: int, vdd: float, low: float, high: float) -> list[str]:
+    """Least charge on one case that takes Q across half of vdd, between a charge that does not and one that does."""
+    crossed = "q_far < half" if stored else "q_far > half"
+    return [f"let half = {vdd / 2:g}", *bisection(index, low, high, _measure(stored, False), crossed)]
 
 
 # parsing

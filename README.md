@@ -46,7 +46,7 @@ The Python packages are klayout, numpy, scipy, matplotlib and pytest. `make` ins
 
 .ci/run installs what it uses into a fresh clone (python's venv module where it is missing, and the five packages) and runs `make test`. It prints the time of each stage (install, unit, cells, signoff, access) and their run counts (tests and ngspice runs, cells drawn with their routing passes and route and compaction core-seconds, sign-off checks, instances routed by OpenROAD), then signoff/pending. The run passes only when the unit tests pass, the sign-off ends in `SIGNOFF PASS` or `SIGNOFF OPEN`, and OpenROAD reports no pin-access error and no violation. The sign-off stage runs the hit benches of the three latches and the kit's latch and the held-clock benches of the two HiPeR latches at tt and ss, and the planted MP3 and plain-loop faults, and CI prints the ngspice runs and core-seconds of each kind of bench.
 
-CI must end within 60 minutes on two cores, so its budget is kept in core-minutes. Two CI runs of 2026-12-20 on clean clones of the orders that the compacted-width search wrote, pinned to two cores with an empty HOME, took 802 and 961 s: install 38 and 38 s, unit tests 80 and 91 s, cells 19 and 24 s (routing and compaction of the three latches 16.9 and 21.5 core-seconds), signoff 485 and 631 s, and access 179 and 176 s. Every stage of the second run was slower by about the same share, so the machine's speed varies between runs. Of the signoff stage the hit benches took 674 and 870 core-seconds in the spec check, and 155 and 199 in the MP3 fault, which reruns the hit benches on a clean copy and the HiPeR bench on the faulted one. The held-clock, dominance, write and double-hit benches and the characteriser, still to come, must fit in the rest.
+CI must end within 60 minutes on two cores, so its budget is kept in core-minutes. Two CI runs of 2026-12-20 on clean clones of the orders that the compacted-width search wrote, pinned to two cores with an empty HOME, took 802 and 961 s: install 38 and 38 s, unit tests 80 and 91 s, cells 19 and 24 s (routing and compaction of the three latches 16.9 and 21.5 core-seconds), signoff 485 and 631 s, and access 179 and 176 s. Every stage of the second run was slower by about the same share, so the machine's speed varies between runs. Of the signoff stage the hit benches took 674 and 870 core-seconds in the spec check, and 155 and 199 in the MP3 fault. The CI run that added the held-clock benches took 1676 s: install 53 s, unit tests 135 s, cells 29 s, signoff 1264 s and access 194 s. Its hit benches took 1073 core-seconds and the held-clock benches 477 in the spec check, and the two faults 233 and 351 (each fault's copy reruns only the bench of the row it names). The unit stage alone ran half as long again as before, so part of the rise is the machine. The dominance, write and double-hit benches and the characteriser, still to come, must fit in the rest.
 
 ## Repository
 
