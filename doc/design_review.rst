@@ -139,8 +139,11 @@ rules below are carried on signoff/pending until the part they govern is built.
        points and writes doc/ratios.rst. At the paper's sizes it found the same 14 of 90 HiPeR-CG values unwritten.
        ga_hipercg_lat_1 has TG2 widened to W/L 2 and 6, and in the run of 2026-12-20 all 90 values of each of the
        three latches were written, the slowest in 554 ps. Its settle time matches an RC node against the hand value
-       (tests/test_benches.py). Not built yet: the bench that gates CI (pending row plan:bench:write). Probe:
-       write_fight.sp.
+       (tests/test_benches.py). The benches write_hiper_lat, write_hipercg_lat and write_dice_lat and
+       dominance_hiper_lat and dominance_hipercg_lat run the same code on the extracted netlists in CI, at the
+       tt, ff and fs models at signoff's tt corner and the ss and sf models at its ss corner, and the specification
+       holds their failing points to zero. In the CI run of 2026-12-20 that added them, no point failed and the
+       slowest write was 665 ps (ga_dice_lat_1, n1). Probe: write_fight.sp.
    * - SR-2
      - A hold time found by bisection on Q can sit where Q is right but qint floats (int2 = 0, int3 = 1, qint
        still high). The HiPeR probe swept D against the rising GATE_N: no such state at tt (1.2 V, 25 C) or ss
@@ -605,7 +608,8 @@ The plan was changed after the three latches were drawn on the whole-cell grid a
 sg13g2_dlhq_1. Routed cells are compacted in x, dominance and the write check become gates on the extracted
 netlists, and the held-clock and double-hit benches were written out. One review of the changed plan against the
 requirements found five faults, and the plan was fixed for each. Compaction, the order entries and the held-clock
-benches are built, and CP-3 and CP-5 stay open until the other benches and the loop that they concern exist.
+benches are built, as are the dominance and write benches on the extracted netlists. CP-3 and CP-5 stay open until
+the other benches and the loop that they concern exist.
 
 .. list-table::
    :header-rows: 1
@@ -671,8 +675,10 @@ benches are built, and CP-3 and CP-5 stay open until the other benches and the l
        of its 1 ns phase there, and extraction adds 7.7 fF to a node of 7 to 10 fF.
      - high
      - The loop runs both benches on each point's extracted netlist, and the schematic run may only screen.
-     - Open. The dominance and write benches on the extracted netlists of the Release 1 proof, and the sizing loop
-       of Release 2, will cover it.
+     - The dominance and write benches take ``--netlist``, ``--processes`` and ``--out``, and in CI run on the
+       netlists that signoff extracts. tests/test_benches.py::test_dominance_on_schematic_and_extracted runs the
+       dominance command on ga_hiper_lat_1's schematic and on its netlist from ``signoff extract``. Open: the
+       sizing loop of Release 2, which is to call them on each point's extracted netlist.
 
 
 The held-clock benches as built

@@ -547,7 +547,41 @@ specification), and the opposite for int1b, which must stay above 70%. DICE has 
 
 .. include:: ratios.rst
 
-These runs are a report target and gate nothing yet. The benches that gate CI come with the Release 1 proof.
+In CI the same two checks run on the netlists that signoff extracts, as the command benches dominance_hiper_lat,
+dominance_hipercg_lat, write_hiper_lat, write_hipercg_lat and write_dice_lat. signoff runs a command bench at each of
+its corners, so the 45 points are split between them: at tt the bench runs the tt, ff and fs models, and at ss the
+ss and sf models, each over the three supplies and three temperatures. Each model corner is one ngspice run. The
+rows hiper_lat_dominance, hipercg_lat_dominance and the three write rows hold ``failing_points`` to zero.
+``margin_pct`` is the least distance of int1a or int1b from its limit in percent of vdd, and ``slowest_ps`` the
+slowest write. The dominance deck checks that qint and int2 sit within 1 mV of their sources, so a source that does
+not reach its net fails the bench. Both commands take ``--netlist``, ``--processes`` and ``--out``, so they run on any
+netlist, such as each point of the sizing loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 33 33
+
+   * - cell
+     - failing points
+     - least dominance margin, schematic and extracted
+     - slowest write, schematic and extracted
+   * - ga_hiper_lat_1
+     - 0
+     - 0.439% of vdd in both (int1a 29.6%, sf 1.08 V 125 C)
+     - 355 ps and 482 ps (int2, D fall, ss 1.08 V 25 C)
+   * - ga_hipercg_lat_1
+     - 0
+     - 0.439% of vdd in both (int1a 29.6%, sf 1.08 V 125 C)
+     - 554 ps (D fall, ss 1.08 V -40 C) and 652 ps (D rise, ss 1.08 V -40 C), both qint
+   * - ga_dice_lat_1
+     - 0
+     - no ratioed pair
+     - 527 ps and 665 ps (n1, D fall, fs 1.08 V 25 C)
+
+The schematic figures are those of doc/ratios.rst above. The extracted figures are from the CI run of 2026-12-20
+that added the benches. Dominance is a DC fight between two devices, so the wiring that extraction adds leaves its
+margin as it was to the printed 0.001% of vdd. The writes are slower by 98 to 138 ps, because the wiring loads the written nets, and the
+slowest, ga_dice_lat_1's n1 at 665 ps, still leaves a third of the 1 ns phase. No size set had to change.
 
 
 Width sweep

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from gavrel import spice, sweep
-from gavrel.benches import BenchError, corner_names, corner_parameter, dominance, gated, hits, write
+from gavrel.benches import BenchError, corner_names, corner_parameter, dominance, gated, hits, swept, write
 from gavrel.circuits import SizeSetError, build, load_sizes
 from gavrel.layout import array, generate
 from gavrel.layout.compact import CompactionError
@@ -163,6 +163,79 @@ def ratio_report(rows):
     return "\n".join(lines) + "\n"
 
 
+def size_bench_setup(arguments):
+    """The cell, the netlist's text, the model corners and the run folder of a dominance or write bench: from the
+    arguments, or else from signoff's settings."""
+    names = [name for name, given in (("NETLIST", arguments.netlist), ("PROCESS", arguments.processes),
+                                      ("DIR", arguments.out)) if not given]
+    setting, _ = signoff_settings(arguments.command, names, ())
+    path = Path(arguments.netlist or setting["NETLIST"])
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"{arguments.command}: cannot read the netlist {path} ({error.strerror})") from None
+    if not re.search(rf"^\.subckt\s+{re.escape(arguments.cell)}\s", text, re.MULTILINE | re.IGNORECASE):
+        raise BenchError(f"{arguments.command}: the netlist {path} has no subckt {arguments.cell}")
+    processes = arguments.processes.split(",") if arguments.processes else swept(setting["PROCESS"])
+    unknown = [process for process in processes if process not in spice.CORNERS]
+    if unknown:
+        raise BenchError(f"{arguments.command}: no model corner {', '.join(unknown)} "
+                         f"(known: {', '.join(spice.CORNERS)})")
+    cell = build(Path("cells") / f"{arguments.cell}.toml")
+    return cell, text, processes, Path(arguments.out or setting["DIR"]) / arguments.command
+
+
+def bench_counts(start, runs):
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"runs = {spice.runner.started - runs}")
+    print(f"core_s = {end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime:.1f}")
+
+
+def dominance_bench(arguments):
+    """MN3 over MP3 and MP4 over MN4 at every supply and temperature of the model corners of one sign-off corner."""
+    cell, text, processes, folder = size_bench_setup(arguments)
+    if not dominance.applies(cell):
+        raise BenchError(f"dominance: {cell.name} has no MN3, MP3, MP4 and MN4")
+    share = float(os.environ["SIGNOFF_INT1_SHARE"]) if os.environ.get("SIGNOFF_INT1_SHARE") else \
+        corner_parameter("int1_share")
+    start, runs = resource.getrusage(resource.RUSAGE_CHILDREN), spice.runner.started
+    levels = [level for process in processes for level in dominance.measure(text, cell, process, folder / process)]
+    for point in dict.fromkeys(level.point for level in levels):
+        here = {level.net: level for level in levels if level.point == point}
+        states = ", ".join(f"{net} {level.fraction * 100:.1f}% of vdd{'' if level.holds(share) else ' (lost)'}"
+                           for net, level in here.items())
+        print(f"point {point}: {states}")
+    nearest = dominance.least_margin(levels, share)
+    print(f"least margin: {nearest.net} at {nearest.point}, {nearest.fraction * 100:.1f}% of vdd against the limit "
+          f"of {share * 100:g}%")
+    print(f"failing_points = {len(dominance.failing_points(levels, share))}")
+    print(f"margin_pct = {nearest.margin(share) * 100:.3f}")
+    bench_counts(start, runs)
+    return 0
+
+
+def write_bench(arguments):
+    """Both values written through every transfer gate in one transparent phase, at every supply and temperature of
+    the model corners of one sign-off corner."""
+    cell, text, processes, folder = size_bench_setup(arguments)
+    start, runs = resource.getrusage(resource.RUSAGE_CHILDREN), spice.runner.started
+    results = [result for process in processes for result in write.measure(text, cell, process, folder / process)]
+    for result in results:
+        if result.written:
+            net, seconds = result.slowest
+            print(f"point {result.point}: D {result.value} written, {net} last in {seconds * 1e12:.0f} ps")
+        else:
+            print(f"point {result.point}: D {result.value} not written: {'; '.join(result.faults)}")
+    failing = write.failing_points(results)
+    print(f"failing_points = {len(failing)}")
+    slowest = write.slowest(results)
+    net, seconds = slowest.slowest
+    print(f"slowest write: {net}, D {slowest.value} at {slowest.point}")
+    print(f"slowest_ps = {seconds * 1e12:.1f}")
+    bench_counts(start, runs)
+    return 0
+
+
 HIT_SETTINGS = ("NETLIST", "HEADER", "DIR", "VDD", "TAU_COLLECT", "TAU_TRACK", "Q_MAX")
 
 
@@ -191,7 +264,6 @@ def hit_bench(arguments):
     clock = hits.Clock(arguments.clock, 0 if arguments.holds_low else 1)
     report = hits.measure(setting["HEADER"], setting["NETLIST"], arguments.cell, vdd, tau_collect, tau_track, q_max,
                           Path(setting["DIR"]) / "hits", full=arguments.full, int1=arguments.int1, clock=clock)
-    end = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     for case in report.cases:
         outcome = report.outcomes[case]
@@ -202,8 +274,7 @@ def hit_bench(arguments):
         print(f"case {case.name}: {state} at q_max{searched}{above}")
     for name, value in hits.figures(report, vdd, q_max, share).items():
         print(f"{name} = {value:g}")
-    print(f"runs = {spice.runner.started - runs}")
-    print(f"core_s = {end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime:.1f}")
+    bench_counts(start, runs)
     return 0
 
 
@@ -220,7 +291,6 @@ def gated_bench(arguments):
     start, runs = resource.getrusage(resource.RUSAGE_CHILDREN), spice.runner.started
     report = gated.measure(setting["HEADER"], setting["NETLIST"], arguments.cell, vdd, tau_collect, tau_track, q_max,
                            i_test, state, Path(setting["DIR"]) / "gated", floating=arguments.float, check=check)
-    end = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     found = gated.figures(report, vdd, q_max, arguments.float)
     print(f"C on {gated.STORE}: {found['c_qint_ff']:.2f} fF in the held state (Q = 0: "
@@ -260,8 +330,7 @@ def gated_bench(arguments):
             print("no cross-check: no case leaves qint floating")
     for name, value in found.items():
         print(f"{name} = {value:g}")
-    print(f"runs = {spice.runner.started - runs}")
-    print(f"core_s = {end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime:.1f}")
+    bench_counts(start, runs)
     return 0
 
 
@@ -377,6 +446,15 @@ def main(argv=None):
     command.add_argument("--int1", action="store_true", help="report int1_lost (HiPeR families)")
     command.add_argument("--full", action="store_true", help="search every case that disturbs Q")
     command.set_defaults(run=hit_bench)
+
+    for name, run, about in (("dominance", dominance_bench, "dominance of MN3 and MP4 on one netlist, run by signoff"),
+                             ("write", write_bench, "the write check on one netlist, run by signoff")):
+        command = commands.add_parser(name, help=about)
+        command.add_argument("--cell", required=True)
+        command.add_argument("--netlist", help="the netlist (default: signoff's extracted netlist)")
+        command.add_argument("--processes", help="model corners, such as tt,ff,fs (default: those of signoff's corner)")
+        command.add_argument("--out", help="the run folder (default: signoff's)")
+        command.set_defaults(run=run)
 
     command = commands.add_parser("gated", help="the held-clock bench of one HiPeR-family latch, run by signoff")
     command.add_argument("--cell", required=True)

@@ -1,13 +1,18 @@
 import math
+import os
+import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from gavrel.benches import SUPPLIES, BenchError, Point, corner_names, corner_parameter, dominance, points, write
+from gavrel.benches import SUPPLIES, BenchError, Point, corner_names, corner_parameter, dominance, points, swept, write
 from gavrel.circuits import build, hiper
-from gavrel.netlist.spice import schematic
+from gavrel.cli import main
+from gavrel.layout import generate
+from gavrel.layout.placer import load_order, order_path
+from gavrel.netlist.spice import schematic, write_schematic
 from gavrel.spice import models, run
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -62,10 +67,11 @@ def test_worst_without_levels():
 # dominance log
 
 def planted_log():
+    """Each copy at its held and forced levels: qint at vdd and int2 at 0 for int1a, the other way for int1b."""
     lines = ["Circuit: * dominance of ga_hiper_lat_1 at tt", "Doing analysis at TEMP = 25.000000"]
     for point in points(("tt",)):
-        lines += [f"level int1a {point.supply} {point.temperature} 0.2",
-                  f"level int1b {point.supply} {point.temperature} 1"]
+        lines += [f"level int1a {point.supply} {point.temperature} 0.2 {point.supply} 0",
+                  f"level int1b {point.supply} {point.temperature} 1 0 {point.supply}"]
     return lines
 
 
@@ -80,20 +86,76 @@ def test_parse_complete_log():
 
 
 def test_parse_missing_point():
-    lines = [line for line in planted_log() if line != "level int1b 1.32 125 1"]
+    lines = [line for line in planted_log() if line != "level int1b 1.32 125 1 0 1.32"]
     with pytest.raises(BenchError, match="no level for int1b at tt 1.32 V 125 C"):
         dominance.parse("\n".join(lines), "tt")
 
 
 @pytest.mark.parametrize("text", ["nan", "abc"])
-def test_parse_garbled_level(text):
-    lines = [line.replace("0.2", text) if line.startswith("level int1a 1.2 25") else line for line in planted_log()]
+@pytest.mark.parametrize("column", [3, 4, 5])
+def test_parse_garbled_level(text, column):
+    def garble(line):
+        words = line.split()
+        words[1 + column] = text
+        return " ".join(words)
+    lines = [garble(line) if line.startswith("level int1a 1.2 25") else line for line in planted_log()]
     with pytest.raises(BenchError, match="int1a at tt 1.2 V 25 C"):
         dominance.parse("\n".join(lines), "tt")
 
 
+# a held or forced net a step inside or outside the tolerance of its source
+
+@pytest.mark.parametrize("column", [4, 5])
+@pytest.mark.parametrize("offset, held", [(dominance.FORCED - 0.0002, True), (dominance.FORCED + 0.0002, False)])
+def test_parse_forced_levels(column, offset, held):
+    def shift(line):
+        words = line.split()
+        words[1 + column] = f"{float(words[1 + column]) + (offset if float(words[1 + column]) == 0 else -offset):.6f}"
+        return " ".join(words)
+    lines = [shift(line) if line.startswith("level int1b 1.32 -40") else line for line in planted_log()]
+    if held:
+        assert len(dominance.parse("\n".join(lines), "tt")) == 18
+    else:
+        with pytest.raises(BenchError, match="of the int1b copy is at .* not at its source's"):
+            dominance.parse("\n".join(lines), "tt")
+
+
+@pytest.mark.parametrize("net, fraction, margin", [("int1a", 0.25, 0.05), ("int1a", 0.31, -0.01),
+                                                   ("int1b", 0.75, 0.05), ("int1b", 0.69, -0.01)])
+def test_level_margin(net, fraction, margin):
+    level = dominance.Level(net, TYPICAL, fraction)
+    assert level.margin(0.3) * 100 == pytest.approx(margin * 100, abs=1e-9)
+    assert level.holds(0.3) is (margin > 0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_margin_of_either_net(order):
+    low = dominance.Level("int1a", TYPICAL, 0.28)
+    high = dominance.Level("int1b", Point("sf", "1.08", "125"), 0.73)
+    assert dominance.least_margin([low, high][::order], 0.3) is low
+    other = dominance.Level("int1b", Point("sf", "1.08", "125"), 0.71)
+    assert dominance.least_margin([low, other][::order], 0.3) is other
+
+
+def test_least_margin_without_levels():
+    with pytest.raises(BenchError, match="no level"):
+        dominance.least_margin([], 0.3)
+
+
+def test_failing_points_counts_each_point_once():
+    point = Point("fs", "1.32", "25")
+    levels = [dominance.Level("int1a", point, 0.35), dominance.Level("int1b", point, 0.5),
+              dominance.Level("int1a", TYPICAL, 0.1)]
+    assert dominance.failing_points(levels, 0.3) == [point]
+
+
 def test_parse_repeated_point():
     with pytest.raises(BenchError, match="two levels of int1a at tt 1.08 V 25 C"):
+        dominance.parse("\n".join(planted_log() + ["level int1a 1.08 25 0.1 1.08 0"]), "tt")
+
+
+def test_parse_short_line():
+    with pytest.raises(BenchError, match="unparsed line 'level int1a 1.08 25 0.1'"):
         dominance.parse("\n".join(planted_log() + ["level int1a 1.08 25 0.1"]), "tt")
 
 
@@ -302,6 +364,94 @@ def test_dominance_by_hand(cell, tmp_path):
     found = {(level.net, level.point): level.fraction for level in levels}
     assert found[("int1a", TYPICAL)] * vdd == pytest.approx(hand, abs=0.02 * vdd)
     assert found[("int1b", TYPICAL)] > 0.5
+
+
+def divider_netlist(name):
+    """qint and int2 each pulled to VDD through 10 kohm, so sources that share a node other than ground carry unequal
+    currents and move it; int1a and int1b are resistors to the rails."""
+    lines = [f".subckt {name} {' '.join(hiper.PORTS)}"]
+    for net in ("qint", "int2"):
+        lines.append(f"r{net} {net} VDD 10k")
+    lines += ["rint1a int1a VSS 10k", "rint1b int1b VDD 10k", "rq Q VSS 10k"]
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
+@pytest.mark.parametrize("ground", ["0", "-1"])
+def test_forced_sources_reach_their_nets(tmp_path, monkeypatch, ground):
+    """Today's deck holds qint and int2 at their sources' levels. With the sources' second node moved off ground, the
+    four sources share a floating node, which the unequal currents move by half of vdd, and parse refuses it."""
+    planted = SimpleNamespace(name="divider_lat", family=hiper,
+                              devices=[SimpleNamespace(name=name) for name in ("MN3", "MP3", "MP4", "MN4")])
+    original = dominance.deck
+
+    def moved(netlist, cell, process):
+        text = original(netlist, cell, process)
+        for net in dominance.CASES:
+            for source, node in (("vq", "qint"), ("vw", "int2")):
+                assert f"{source}_{net} x{net}.{node} 0 " in text
+                text = text.replace(f"{source}_{net} x{net}.{node} 0 ", f"{source}_{net} x{net}.{node} {ground} ")
+        return text
+
+    monkeypatch.setattr(dominance, "deck", moved)
+    if ground == "0":
+        assert len(dominance.measure(divider_netlist(planted.name), planted, "tt", tmp_path / "run")) == 18
+    else:
+        with pytest.raises(BenchError, match="of the int1a copy is at"):
+            dominance.measure(divider_netlist(planted.name), planted, "tt", tmp_path / "run")
+
+
+# dominance on the schematic and on the netlist that signoff extracts from the drawn cell
+
+@pytest.fixture(scope="module")
+def extracted(cell, template, tmp_path_factory):
+    """ga_hiper_lat_1 drawn in its committed order, in a project of its own, and extracted by `signoff extract`."""
+    folder = tmp_path_factory.mktemp("extracted")
+    drawn = build(SIZES, template.finger_limits())
+    generated = generate(drawn, load_order(order_path(SIZES), drawn.name))
+    (folder / "build" / "gds").mkdir(parents=True)
+    (folder / "lib" / "spice").mkdir(parents=True)
+    (folder / "signoff").mkdir()
+    generated.layout.write(str(folder / "build" / "gds" / f"{cell.name}.gds"))
+    write_schematic(drawn, folder / "lib" / "spice" / f"{cell.name}.spice")
+    (folder / "signoff" / "extract.toml").write_text("\n".join([
+        'kind = "cells"', 'kit = "ihp-sg13g2"', "[library]", f'cells = ["{cell.name}"]',
+        'layout = "build/gds/{cell}.gds"', 'schematic = "lib/spice/{cell}.spice"']) + "\n")
+    result = subprocess.run(["signoff", "extract", "signoff/extract.toml", cell.name], cwd=folder,
+                            env=dict(os.environ, PDK="ihp-sg13g2"), capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "build" / "extracted" / f"{cell.name}.spice"
+
+
+def test_dominance_on_schematic_and_extracted(cell, extracted, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(REPOSITORY)
+    figures = {}
+    for name, netlist in (("schematic", tmp_path / "schematic.spice"), ("extracted", extracted)):
+        if name == "schematic":
+            netlist.write_text(schematic(cell))
+        assert main(["dominance", "--cell", cell.name, "--netlist", str(netlist), "--processes", "tt",
+                     "--out", str(tmp_path / name)]) == 0
+        printed = capsys.readouterr().out
+        figures[name] = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines()
+                         if " = " in line}
+        assert figures[name]["failing_points"] == 0 and figures[name]["runs"] == 1
+
+    # a DC fight, so the wiring that extraction adds moves the margin by little
+    assert "Cw0" in extracted.read_text() and "Cw0" not in schematic(cell)
+    assert figures["extracted"]["margin_pct"] == pytest.approx(figures["schematic"]["margin_pct"], abs=0.5)
+
+
+def test_swept_corners():
+    assert swept("tt") + swept("ss") == ("tt", "ff", "fs", "ss", "sf")
+    with pytest.raises(BenchError, match="'ff'"):
+        swept("ff")
+
+
+def test_write_failing_points_counts_each_point_once():
+    point = Point("sf", "1.08", "-40")
+    results = [write.Write(point, "rise", faults=["qint at 0.5 V when the latch closes"]),
+               write.Write(point, "fall", faults=["int2 at 0.7 V when the latch closes"]),
+               write.Write(TYPICAL, "rise", {"qint": 100e-12})]
+    assert write.failing_points(results) == [point]
 
 
 # write against an RC of known settling

@@ -194,6 +194,47 @@ def test_gated_bench_with_a_garbled_setting(monkeypatch, tmp_path, capsys):
     assert "does not parse" in capsys.readouterr().err
 
 
+# dominance and the write check as signoff runs them, and on any netlist
+
+SIZE_BENCH_SETTINGS = ("NETLIST", "PROCESS", "DIR", "INT1_SHARE")
+
+
+@pytest.mark.parametrize("bench", ["dominance", "write"])
+def test_size_bench_without_signoff_settings(monkeypatch, capsys, bench):
+    for name in SIZE_BENCH_SETTINGS:
+        monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
+    assert main([bench, "--cell", "ga_hiper_lat_1"]) != 0
+    message = capsys.readouterr().err
+    assert "SIGNOFF_NETLIST" in message and "SIGNOFF_PROCESS" in message and "SIGNOFF_DIR" in message
+
+
+@pytest.mark.parametrize("bench", ["dominance", "write"])
+@pytest.mark.parametrize("netlist, processes, message", [
+    ("absent", "tt", "cannot read the netlist"),
+    ("other", "tt", "has no subckt ga_hiper_lat_1"),
+    ("cell", "tt,xx", "no model corner xx"),
+])
+def test_size_bench_refuses(monkeypatch, tmp_path, capsys, bench, netlist, processes, message):
+    monkeypatch.chdir(REPOSITORY)
+    path = tmp_path / "cells.spice"
+    if netlist != "absent":
+        name = "ga_hiper_lat_1" if netlist == "cell" else "other_lat"
+        path.write_text(f".subckt {name} Q D GATE_N VDD VSS\n.ends\n")
+    arguments = [bench, "--cell", "ga_hiper_lat_1", "--netlist", str(path), "--processes", processes,
+                 "--out", str(tmp_path / "run")]
+    assert main(arguments) != 0
+    assert message in capsys.readouterr().err
+
+
+def test_size_bench_unknown_signoff_corner(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(REPOSITORY)
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt ga_hiper_lat_1 Q D GATE_N VDD VSS\n.ends\n")
+    assert main(["dominance", "--cell", "ga_hiper_lat_1", "--netlist", str(path), "--out", str(tmp_path)]) != 0
+    assert "no model corners are swept at the sign-off corner 'ff'" in capsys.readouterr().err
+
+
 HIT_LOG = """case Q up, Q = 0: glitch at q_max, critical 87.50 fC
 case Q down, Q = 0: none at q_max
 case qint down, Q = 0: glitch at q_max, critical 28.14 fC

@@ -34,6 +34,16 @@ class Point:
         return f"{self.process} {self.supply} V {self.temperature} C"
 
 
+# the model corners that a bench sweeps at each sign-off corner, so that each of the 45 points runs once
+SWEPT = {"tt": ("tt", "ff", "fs"), "ss": ("ss", "sf")}
+
+
+def swept(process: str) -> tuple[str, ...]:
+    if process not in SWEPT:
+        raise BenchError(f"no model corners are swept at the sign-off corner {process!r} (known: {', '.join(SWEPT)})")
+    return SWEPT[process]
+
+
 def points(processes=CORNERS) -> tuple[Point, ...]:
     return tuple(Point(*values) for values in itertools.product(processes, SUPPLIES, TEMPERATURES))
 

@@ -14,7 +14,9 @@ CASES = {
     "int1a": (("MN3", "MP3"), 1, 0, True),
     "int1b": (("MP4", "MN4"), 0, 1, False),
 }
-LEVEL = re.compile(r"^level (int1a|int1b) (\S+) (\S+) (\S+)\s*$")
+LEVEL = re.compile(r"^level (int1a|int1b) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
+# a held or forced net further than this from its source's level means the source does not reach it
+FORCED = 1e-3
 
 
 @dataclass(frozen=True)
@@ -25,6 +27,10 @@ class Level:
 
     def holds(self, share: float) -> bool:
         return self.fraction < share if CASES[self.net][3] else self.fraction > 1 - share
+
+    def margin(self, share: float) -> float:
+        """Distance from the limit toward holding, as a fraction of vdd."""
+        return share - self.fraction if CASES[self.net][3] else self.fraction - (1 - share)
 
 
 def applies(cell) -> bool:
@@ -46,7 +52,8 @@ def deck(netlist: str, cell, process: str) -> str:
 
     body = ["op"]
     for net in CASES:
-        body += [f"let found = v(x{net}.{net})", f'echo "level {net} $supply $celsius $&found"']
+        body += [f"let found = v(x{net}.{net})", f"let held = v(x{net}.qint)", f"let forced = v(x{net}.int2)",
+                 f'echo "level {net} $supply $celsius $&found $&held $&forced"']
     lines += [".control", *sweep(body), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -54,17 +61,24 @@ def deck(netlist: str, cell, process: str) -> str:
 def parse(log: str, process: str) -> list[Level]:
     found = {}
     for line in log.splitlines():
+        if not line.startswith("level "):
+            continue
         match = LEVEL.match(line)
         if not match:
-            continue
-        net, supply, temperature, text = match.groups()
+            raise BenchError(f"dominance: unparsed line {line.strip()!r}")
+        net, supply, temperature, *texts = match.groups()
         point = Point(process, supply, temperature)
         try:
-            value = float(text)
+            value, held, forced = (float(text) for text in texts)
         except ValueError:
-            raise BenchError(f"dominance: unparsed level {text!r} of {net} at {point}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"dominance: level {text!r} of {net} at {point} is not finite")
+            raise BenchError(f"dominance: unparsed level of {net} at {point} ({line.strip()!r})") from None
+        if not all(math.isfinite(number) for number in (value, held, forced)):
+            raise BenchError(f"dominance: a level of {net} at {point} is not finite ({line.strip()!r})")
+        _, qint, int2, _ = CASES[net]
+        for name, level, wanted in (("qint", held, qint), ("int2", forced, int2)):
+            if abs(level - wanted * point.vdd) > FORCED:
+                raise BenchError(f"dominance: {name} of the {net} copy is at {level:.4f} V, not at its source's "
+                                 f"{wanted * point.vdd:g} V, at {point}")
         if (net, point) in found:
             raise BenchError(f"dominance: two levels of {net} at {point}")
         found[(net, point)] = Level(net, point, value / point.vdd)
@@ -89,3 +103,15 @@ def worst(levels: list[Level], net: str) -> Level:
         raise BenchError(f"dominance: no level of {net}")
     low = CASES[net][3]
     return max(chosen, key=lambda level: level.fraction if low else -level.fraction)
+
+
+def least_margin(levels: list[Level], share: float) -> Level:
+    """The level nearest to its limit, of either net; on equal margins the first."""
+    if not levels:
+        raise BenchError("dominance: no level")
+    return min(levels, key=lambda level: level.margin(share))
+
+
+def failing_points(levels: list[Level], share: float) -> list[Point]:
+    return sorted({level.point for level in levels if not level.holds(share)},
+                  key=lambda point: (point.process, float(point.supply), float(point.temperature)))

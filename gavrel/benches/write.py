@@ -180,3 +180,9 @@ def slowest(results: list[Write]) -> Write:
     if not written:
         raise BenchError("write: no value was written at any point")
     return max(written, key=lambda result: result.slowest[1])
+
+
+def failing_points(results: list[Write]) -> list[Point]:
+    """Points at which either value is not written."""
+    return sorted({result.point for result in results if not result.written},
+                  key=lambda point: (point.process, float(point.supply), float(point.temperature)))

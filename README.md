@@ -20,7 +20,7 @@ PDK_ROOT must point at the folder that holds ihp-sg13g2, and FLOW_HOME at OpenRO
 | `signoff` | the project's sign-off (DRC, abutment, LVS, extraction, LEF, rebuilt views, originality and the specification's rows) |
 | OpenROAD | `make access`: global and detailed routing of a placed array of every cell among kit cells, from the LEF files |
 | KLayout | klayout.db from PyPI in the venv draws every layout. The kit's KLayout DRC deck is run by `signoff`. |
-| ngspice | the schematic function test, the write check and dominance of `make ratios`, and the hit and held-clock benches that `signoff` runs on the extracted netlists |
+| ngspice | the schematic function test, the write check and dominance of `make ratios`, and the hit, held-clock, dominance and write benches that `signoff` runs on the extracted netlists |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 
 Only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failing item is listed on signoff/pending, with its reason. CI fails on `SIGNOFF FAIL` and on `SIGNOFF ERROR`.
@@ -32,7 +32,7 @@ The Python packages are klayout, numpy, scipy, matplotlib and pytest. `make` ins
 | target | work |
 |---|---|
 | `make place` | searches row orders for every size set and writes the chosen one beside it (cells/<cell>.order.toml), to be committed; a report target, never run by CI |
-| `make ratios` | the write check and dominance of every size set's schematic at 45 process, supply and temperature points, written to doc/ratios.rst; a report target, never run by CI |
+| `make ratios` | the write check and dominance of every size set's schematic at 45 process, supply and temperature points, written to doc/ratios.rst; a report target, never run by CI, whose checks run in CI on the extracted netlists as signoff benches |
 | `make sweep` | every latch in its committed order at its size set, with every finger at its row's least and at its widest width, and with one device two fingers more; each variant is routed, compacted and judged by `signoff run --only drc,lvs` (configuration build/sweep/sweep.toml), and the table goes to doc/sweep.rst; it exits with 1 while a variant fails, and today five do (listed on signoff/pending); a report target, never run by CI |
 | `make hits-report` | the hit benches with every case searched, at tt and ss (`signoff sim ... -D search=--full`), written to doc/hits.rst; a report target, never run by CI |
 | `make cells` | schematic, layout, LEF and the manual's pin and device tables of every size set under cells/, placed in its committed order, routed and compacted, into build/; prints each cell's width as routed and after compaction and the rules on its critical path |
@@ -44,7 +44,7 @@ The Python packages are klayout, numpy, scipy, matplotlib and pytest. `make` ins
 
 ## CI
 
-.ci/run installs what it uses into a fresh clone (python's venv module where it is missing, and the five packages) and runs `make test`. It prints the time of each stage (install, unit, cells, signoff, access) and their run counts (tests and ngspice runs, cells drawn with their routing passes and route and compaction core-seconds, sign-off checks, instances routed by OpenROAD), then signoff/pending. The run passes only when the unit tests pass, the sign-off ends in `SIGNOFF PASS` or `SIGNOFF OPEN`, and OpenROAD reports no pin-access error and no violation. The sign-off stage runs the hit benches of the three latches and the kit's latch and the held-clock benches of the two HiPeR latches at tt and ss, and the planted MP3 and plain-loop faults, and CI prints the ngspice runs and core-seconds of each kind of bench.
+.ci/run installs what it uses into a fresh clone (python's venv module where it is missing, and the five packages) and runs `make test`. It prints the time of each stage (install, unit, cells, signoff, access) and their run counts (tests and ngspice runs, cells drawn with their routing passes and route and compaction core-seconds, sign-off checks, instances routed by OpenROAD), then signoff/pending. The run passes only when the unit tests pass, the sign-off ends in `SIGNOFF PASS` or `SIGNOFF OPEN`, and OpenROAD reports no pin-access error and no violation. The sign-off stage runs the hit benches of the three latches and the kit's latch, the held-clock and dominance benches of the two HiPeR latches and the write benches of the three latches at tt and ss, and the planted MP3 and plain-loop faults, and CI prints the ngspice runs and core-seconds of each kind of bench.
 
 CI must end within 60 minutes on two cores, so its budget is kept in core-minutes. Two CI runs of 2026-12-20 on clean clones of the orders that the compacted-width search wrote, pinned to two cores with an empty HOME, took 802 and 961 s: install 38 and 38 s, unit tests 80 and 91 s, cells 19 and 24 s (routing and compaction of the three latches 16.9 and 21.5 core-seconds), signoff 485 and 631 s, and access 179 and 176 s. Every stage of the second run was slower by about the same share, so the machine's speed varies between runs. Of the signoff stage the hit benches took 674 and 870 core-seconds in the spec check, and 155 and 199 in the MP3 fault. The CI run that added the held-clock benches took 1676 s: install 53 s, unit tests 135 s, cells 29 s, signoff 1264 s and access 194 s. Its hit benches took 1073 core-seconds and the held-clock benches 477 in the spec check, and the two faults 233 and 351 (each fault's copy reruns only the bench of the row it names). The unit stage alone ran half as long again as before, so part of the rise is the machine. The dominance, write and double-hit benches and the characteriser, still to come, must fit in the rest.
 
