@@ -13,7 +13,7 @@ export PDK = ihp-sg13g2
 STAGE = start=$$(date +%s); $(1); status=$$?; \
 	echo "== stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv place ratios hits-report sweep cells access views signoff unit test clean
+.PHONY: all venv place ratios hits-report spacing-report sweep cells access views signoff unit test clean
 
 all: signoff
 
@@ -37,6 +37,11 @@ ratios: venv
 hits-report: cells
 	@$(call STAGE,signoff sim signoff/gavrel.toml hits_hiper_lat hits_hipercg_lat hits_dice_lat hits_kit_dlhq \
 		-D search=--full --out build/hits-report && $(PY) -m gavrel hits-table build/hits-report --report doc/hits.rst,hits-report)
+
+# the double hits of every pair of storage nets of each latch at tt and ss, beside their spacing, into doc/spacing.rst
+spacing-report: cells
+	@$(call STAGE,signoff sim signoff/gavrel.toml spacing_hiper_lat spacing_hipercg_lat spacing_dice_lat \
+		--out build/spacing-report && $(PY) -m gavrel spacing-table build/spacing-report --report doc/spacing.rst,spacing-report)
 
 # every latch in its committed order at its size set, at the least and the widest finger of each row, and with
 # one device two fingers more, each routed, compacted and judged by signoff's drc and lvs, into doc/sweep.rst

@@ -607,9 +607,9 @@ Review of compaction and the held-clock, spacing, dominance and write benches
 The plan was changed after the three latches were drawn on the whole-cell grid at 1.8 to 2.9 times the area of
 sg13g2_dlhq_1. Routed cells are compacted in x, dominance and the write check become gates on the extracted
 netlists, and the held-clock and double-hit benches were written out. One review of the changed plan against the
-requirements found five faults, and the plan was fixed for each. Compaction, the order entries and the held-clock
-benches are built, as are the dominance and write benches on the extracted netlists. CP-3 and CP-5 stay open until
-the other benches and the loop that they concern exist.
+requirements found five faults, and the plan was fixed for each. Compaction, the order entries and the held-clock,
+dominance, write and double-hit benches on the extracted netlists are built. CP-3 and CP-5 stay open until the other
+benches and the loop that they concern exist.
 
 .. list-table::
    :header-rows: 1
@@ -655,9 +655,10 @@ the other benches and the loop that they concern exist.
        split between the corners.
      - Open. The held-clock benches are measured: 16 to 19 runs and 122 to 145 core-seconds for ga_hiper_lat_1 at
        each corner, 6 runs and 104 to 106 core-seconds for ga_hipercg_lat_1, and 351 for the plain-loop fault at both
-       corners, in the CI run of 2026-12-20. The cross-check is one run at ss. The
-       dominance, write and double-hit benches will add their counts, and the budget's recount stays on
-       signoff/pending (plan:budget:two_cores).
+       corners, in the CI run of 2026-12-20. The cross-check is one run at ss. The double hits are 20 a HiPeR
+       latch and 12 for DICE at each corner, 104 in all, in 12 ngspice runs and 196 core-seconds (``make
+       spacing-report`` of 2026-12-20). The dominance and write benches split the 45 points between the corners,
+       one run a model corner. The budget's recount stays on signoff/pending (plan:budget:two_cores).
    * - CP-4
      - A committed order listed every finger, so a grid point with MP4 of ga_hiper_lat_1 as 3 fingers instead of 2
        failed with "the order places the wrong number of fingers of MP4", and an odd change moves the nets of the

@@ -533,6 +533,35 @@ I2, and 8 of them undriven, so it failed hipercg_lat_driven as it must. Its loop
 at ss, close to those of ga_hiper_lat_1.
 
 
+Node pairs
+~~~~~~~~~~
+
+A hardened latch keeps its value after one hit because the value is stored on more than one node, and a particle
+that reaches two of those nodes at once can still upset it. Whether one particle can reach both depends on how far
+apart their diffusions are. The spacing benches spacing_hiper_lat, spacing_hipercg_lat and spacing_dice_lat measure
+that distance on the layout that CI has just drawn, and hit both nets of each pair together.
+
+The storage nets are the family's own list: qint, int2, int3, int1a and int1b in the HiPeR families, and n1 to n4 in
+DICE. A net's diffusions are the parts of Activ outside GatPoly that klayout.db's netlist extraction joins to it
+through Cont, Metal1, Via1 and Metal2, named by the drawing's Metal1 labels. The spacing of a pair is the least
+edge-to-edge distance between the diffusions of its two nets, with the two shapes' places. The extracted SPICE
+netlist gives the coupling capacitance of each pair and is not read for geometry.
+
+Both nets of a pair are hit at once with q_max each, both stored values, each net toward the rail opposite its level
+(the only direction that can move it), where a diffusion of that kind is on it. A pair is critical when Q is wrong
+20 ns after the hit. ``least_critical_um`` is the spacing of the closest critical pair, or the cell's width where no
+pair is critical, and ``critical_pairs`` counts them. All pairs of one stored value run in one ngspice process.
+
+In the ``make spacing-report`` run of 2026-12-20 on the layouts in the orders of the compacted-width search, the
+same pairs were critical at tt and at ss. In ga_hiper_lat_1 8 of its 10 pairs upset Q, and only int2 with int3 and
+int1a with int1b held. The closest critical pair is qint and int2, 0.64 um apart in the nMOS row. In
+ga_hipercg_lat_1 the 4 pairs that include qint and the 2 that pair int3 with int1a or int1b are critical, the closest
+again qint and int2, at 0.835 um. Every pair of DICE nodes upsets Q, and n1 with n2, like n3 with n4, lies 0.46 um
+apart. The 104 double hits took 12 ngspice runs and 196 core-seconds.
+
+.. include:: spacing.rst
+
+
 Write and dominance
 -------------------
 

@@ -235,6 +235,52 @@ def test_size_bench_unknown_signoff_corner(monkeypatch, tmp_path, capsys):
     assert "no model corners are swept at the sign-off corner 'ff'" in capsys.readouterr().err
 
 
+SPACING_LOG = """pair qint int2: 0.640 um, 0.500 fF; Q = 0: upset; Q = 1: upset; shapes (1, 0, 2, 1) and (3, 0, 4, 1)
+pair int2 int3: 0.460 um, 0.900 fF; Q = 0: held; Q = 1: not hit; shapes (5, 0, 6, 1) and (7, 0, 8, 1)
+critical_pairs = 1
+least_critical_um = 0.64
+"""
+
+
+def spacing_logs(tmp_path, corners=("tt", "ss"), text=SPACING_LOG):
+    for corner in corners:
+        folder = tmp_path / "spec" / "spacing_hiper_lat" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    return tmp_path
+
+
+def test_spacing_table(tmp_path, monkeypatch):
+    monkeypatch.chdir(REPOSITORY)
+    report = tmp_path / "spacing.rst"
+    assert main(["spacing-table", str(spacing_logs(tmp_path)), "--report", str(report)]) == 0
+    text = report.read_text()
+    # pairs sorted by spacing, the closest first
+    assert text.index("int2, int3") < text.index("qint, int2")
+    assert "     - held, not hit" in text and "     - upset, upset" in text
+    assert "     - (1, 0, 2, 1) and (3, 0, 4, 1)" in text
+    assert "more than 0.75 fF in the extracted netlist: int2 and int3 (0.90 fF)." in text
+
+
+@pytest.mark.parametrize("corners, text, message", [
+    (("tt",), SPACING_LOG, "cannot read"),
+    (("tt", "ss"), SPACING_LOG.replace("0.640 um", "0.64x um"), "unparsed line"),
+    (("tt", "ss"), SPACING_LOG.replace("least_critical_um = 0.64\n", ""), "holds no complete spacing bench"),
+])
+def test_spacing_table_fails(tmp_path, monkeypatch, capsys, corners, text, message):
+    monkeypatch.chdir(REPOSITORY)
+    folder = spacing_logs(tmp_path, corners, text)
+    assert main(["spacing-table", str(folder), "--report", str(tmp_path / "spacing.rst")]) != 0
+    assert message in capsys.readouterr().err
+
+
+def test_spacing_bench_without_signoff_settings(monkeypatch, capsys):
+    for name in ("NETLIST", "HEADER", "DIR", "VDD", "TAU_COLLECT", "TAU_TRACK", "Q_MAX"):
+        monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
+    assert main(["spacing", "--cell", "ga_hiper_lat_1"]) != 0
+    assert "SIGNOFF_NETLIST" in capsys.readouterr().err
+
+
 HIT_LOG = """case Q up, Q = 0: glitch at q_max, critical 87.50 fC
 case Q down, Q = 0: none at q_max
 case qint down, Q = 0: glitch at q_max, critical 28.14 fC

@@ -38,8 +38,6 @@ WATCHED = re.compile(rf"^watch (\d+) {NUMBER} {NUMBER} {NUMBER} {NUMBER}\s*$")
 FLOATED = re.compile(rf"^float (\d+) {NUMBER} {NUMBER} {NUMBER}\s*$")
 CAPACITANCE = re.compile(rf"^cap {NUMBER} {NUMBER}\s*$")
 CHECKED = re.compile(rf"^check {NUMBER} {NUMBER}\s*$")
-SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumk])?$", re.IGNORECASE)
-SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
 def level(state: dict, net: str, stored: int) -> int:
@@ -118,15 +116,7 @@ def probes(text: str, cell: str, clock: Clock = Clock()) -> list[tuple[str, str]
 
 def wiring(text: str, cell: str, net: str = STORE) -> float:
     """The capacitors on one net in the netlist (wiring only; the devices' own capacitance is not in them)."""
-    _, _, passives = hits.read_subckt(text, cell)
-    total = 0.0
-    for words in passives:
-        if words[0][0] in "Cc" and net in words[1:3]:
-            match = SPICE_NUMBER.match(words[3])
-            if not match:
-                raise BenchError(f"gated: capacitor {words[0]} of {cell} has the value {words[3]!r}")
-            total += float(match.group(1)) * SCALES[(match.group(2) or "").lower()]
-    return total
+    return sum(farads for nets, farads in hits.capacitors(text, cell) if net in nets)
 
 
 def held_cases(ends: dict, every: list[Case], directions: dict, vdd: float, state: dict) -> list[Case]:
@@ -481,8 +471,8 @@ def measure(header, netlist, cell: str, vdd: float, tau_collect: float, tau_trac
         refined = parse_floats(log, mine, {index: refined for index, _, refined, _ in again})
         late = [case.name for case, time in refined.items() if time is None]
         if late:
-            raise BenchError(f"gated: with the fine step, Q of {', '.join(late)} did not cross by {REFINE_SPAN:g} times "
-                             f"the coarse crossing")
+            raise BenchError(f"gated: with the fine step, Q of {', '.join(late)} did not cross by {REFINE_SPAN:g} "
+                             f"times the coarse crossing")
         report.floats.update(refined)
 
     if check and report.floats:

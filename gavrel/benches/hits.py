@@ -105,6 +105,23 @@ def read_subckt(text: str, cell: str) -> tuple[list[str], list[list[str]], list[
     raise BenchError(f"hits: subckt {cell} has no .ends")
 
 
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumk])?$", re.IGNORECASE)
+SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def capacitors(text: str, cell: str) -> list[tuple[tuple[str, str], float]]:
+    """Each capacitor of the subckt: its two nets and its value in farads."""
+    found = []
+    for words in read_subckt(text, cell)[2]:
+        if words[0][0] not in "Cc":
+            continue
+        match = SPICE_NUMBER.match(words[3])
+        if not match:
+            raise BenchError(f"capacitor {words[0]} of {cell} has the value {words[3]!r}")
+        found.append(((words[1], words[2]), float(match.group(1)) * SCALES[(match.group(2) or "").lower()]))
+    return found
+
+
 def directions(text: str, cell: str) -> dict[str, tuple[str, ...]]:
     """Each net's hit directions, from the kinds of diffusion on it (drains and sources of the devices)."""
     _, devices = subckt(text, cell)
@@ -175,7 +192,7 @@ def deck(header: str, netlist: str, cell: str, ports, stored: int, cases_here: l
     return "\n".join(lines + [".control", *control, ".endc", ".end"]) + "\n"
 
 
-def _measure(stored: int, int1: bool) -> list[str]:
+def observe(stored: int, int1: bool) -> list[str]:
     end = HIT + OBSERVE
     far = "min" if stored else "max"
     lines = [f"tran {FINE:g} {end:g} 0 {COARSE:g}",
@@ -191,7 +208,7 @@ def _measure(stored: int, int1: bool) -> list[str]:
 def classify_control(indices, stored: int, charge: float, int1: bool) -> list[str]:
     lines = []
     for index in indices:
-        lines += [f"alterparam charge{index} = {charge:g}", "reset", *_measure(stored, int1),
+        lines += [f"alterparam charge{index} = {charge:g}", "reset", *observe(stored, int1),
                   f'echo "hit {index} {charge:g} $&q_far $&q_end $&i1a $&i1b"',
                   f"alterparam charge{index} = 0"]
     return lines
@@ -215,7 +232,7 @@ def bisection(index: int, low: float, high: float, measures: list[str], conditio
 def bisect_control(index: int, stored: int, vdd: float, low: float, high: float) -> list[str]:
     """Least charge on one case that takes Q across half of vdd, between a charge that does not and one that does."""
     crossed = "q_far < half" if stored else "q_far > half"
-    return [f"let half = {vdd / 2:g}", *bisection(index, low, high, _measure(stored, False), crossed)]
+    return [f"let half = {vdd / 2:g}", *bisection(index, low, high, observe(stored, False), crossed)]
 
 
 # parsing

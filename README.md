@@ -20,7 +20,7 @@ PDK_ROOT must point at the folder that holds ihp-sg13g2, and FLOW_HOME at OpenRO
 | `signoff` | the project's sign-off (DRC, abutment, LVS, extraction, LEF, rebuilt views, originality and the specification's rows) |
 | OpenROAD | `make access`: global and detailed routing of a placed array of every cell among kit cells, from the LEF files |
 | KLayout | klayout.db from PyPI in the venv draws every layout. The kit's KLayout DRC deck is run by `signoff`. |
-| ngspice | the schematic function test, the write check and dominance of `make ratios`, and the hit, held-clock, dominance and write benches that `signoff` runs on the extracted netlists |
+| ngspice | the schematic function test, the write check and dominance of `make ratios`, and the hit, held-clock, dominance, write and double-hit benches that `signoff` runs on the extracted netlists |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 
 Only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failing item is listed on signoff/pending, with its reason. CI fails on `SIGNOFF FAIL` and on `SIGNOFF ERROR`.
@@ -34,6 +34,7 @@ The Python packages are klayout, numpy, scipy, matplotlib and pytest. `make` ins
 | `make place` | searches row orders for every size set and writes the chosen one beside it (cells/<cell>.order.toml), to be committed; a report target, never run by CI |
 | `make ratios` | the write check and dominance of every size set's schematic at 45 process, supply and temperature points, written to doc/ratios.rst; a report target, never run by CI, whose checks run in CI on the extracted netlists as signoff benches |
 | `make sweep` | every latch in its committed order at its size set, with every finger at its row's least and at its widest width, and with one device two fingers more; each variant is routed, compacted and judged by `signoff run --only drc,lvs` (configuration build/sweep/sweep.toml), and the table goes to doc/sweep.rst; it exits with 1 while a variant fails, and today five do (listed on signoff/pending); a report target, never run by CI |
+| `make spacing-report` | the double hits of every pair of storage nets of each latch at tt and ss, beside the pair's spacing on the drawn layout and its coupling in the extracted netlist (`signoff sim` of the spacing benches), written to doc/spacing.rst; a report target, never run by CI |
 | `make hits-report` | the hit benches with every case searched, at tt and ss (`signoff sim ... -D search=--full`), written to doc/hits.rst; a report target, never run by CI |
 | `make cells` | schematic, layout, LEF and the manual's pin and device tables of every size set under cells/, placed in its committed order, routed and compacted, into build/; prints each cell's width as routed and after compaction and the rules on its critical path |
 | `make access` | `make cells`, then the pin-access array through OpenROAD (`gavrel access`) |
@@ -44,9 +45,9 @@ The Python packages are klayout, numpy, scipy, matplotlib and pytest. `make` ins
 
 ## CI
 
-.ci/run installs what it uses into a fresh clone (python's venv module where it is missing, and the five packages) and runs `make test`. It prints the time of each stage (install, unit, cells, signoff, access) and their run counts (tests and ngspice runs, cells drawn with their routing passes and route and compaction core-seconds, sign-off checks, instances routed by OpenROAD), then signoff/pending. The run passes only when the unit tests pass, the sign-off ends in `SIGNOFF PASS` or `SIGNOFF OPEN`, and OpenROAD reports no pin-access error and no violation. The sign-off stage runs the hit benches of the three latches and the kit's latch, the held-clock and dominance benches of the two HiPeR latches and the write benches of the three latches at tt and ss, and the planted MP3 and plain-loop faults, and CI prints the ngspice runs and core-seconds of each kind of bench.
+.ci/run installs what it uses into a fresh clone (python's venv module where it is missing, and the five packages) and runs `make test`. It prints the time of each stage (install, unit, cells, signoff, access) and their run counts (tests and ngspice runs, cells drawn with their routing passes and route and compaction core-seconds, sign-off checks, instances routed by OpenROAD), then signoff/pending. The run passes only when the unit tests pass, the sign-off ends in `SIGNOFF PASS` or `SIGNOFF OPEN`, and OpenROAD reports no pin-access error and no violation. The sign-off stage runs the hit benches of the three latches and the kit's latch, the held-clock and dominance benches of the two HiPeR latches and the write and spacing benches of the three latches at tt and ss, and the planted MP3 and plain-loop faults, and CI prints the ngspice runs and core-seconds of each kind of bench.
 
-CI must end within 60 minutes on two cores, so its budget is kept in core-minutes. Two CI runs of 2026-12-20 on clean clones of the orders that the compacted-width search wrote, pinned to two cores with an empty HOME, took 802 and 961 s: install 38 and 38 s, unit tests 80 and 91 s, cells 19 and 24 s (routing and compaction of the three latches 16.9 and 21.5 core-seconds), signoff 485 and 631 s, and access 179 and 176 s. Every stage of the second run was slower by about the same share, so the machine's speed varies between runs. Of the signoff stage the hit benches took 674 and 870 core-seconds in the spec check, and 155 and 199 in the MP3 fault. The CI run that added the held-clock benches took 1676 s: install 53 s, unit tests 135 s, cells 29 s, signoff 1264 s and access 194 s. Its hit benches took 1073 core-seconds and the held-clock benches 477 in the spec check, and the two faults 233 and 351 (each fault's copy reruns only the bench of the row it names). The unit stage alone ran half as long again as before, so part of the rise is the machine. The dominance, write and double-hit benches and the characteriser, still to come, must fit in the rest.
+CI must end within 60 minutes on two cores, so its budget is kept in core-minutes. Two CI runs of 2026-12-20 on clean clones of the orders that the compacted-width search wrote, pinned to two cores with an empty HOME, took 802 and 961 s: install 38 and 38 s, unit tests 80 and 91 s, cells 19 and 24 s (routing and compaction of the three latches 16.9 and 21.5 core-seconds), signoff 485 and 631 s, and access 179 and 176 s. Every stage of the second run was slower by about the same share, so the machine's speed varies between runs. Of the signoff stage the hit benches took 674 and 870 core-seconds in the spec check, and 155 and 199 in the MP3 fault. The CI run that added the held-clock benches took 1676 s: install 53 s, unit tests 135 s, cells 29 s, signoff 1264 s and access 194 s. Its hit benches took 1073 core-seconds and the held-clock benches 477 in the spec check, and the two faults 233 and 351 (each fault's copy reruns only the bench of the row it names). The unit stage alone ran half as long again as before, so part of the rise is the machine. The CI run that added the dominance and write benches took 1729 s: install 56 s, unit tests 157 s, cells 30 s, signoff 1269 s and access 216 s, with the hit benches at 852 core-seconds, the held-clock benches at 441, the write benches at 421 and the dominance benches at 21 in the spec check. The double hits of the spacing benches took 196 core-seconds in `make spacing-report`. The characteriser, still to come, must fit in the rest.
 
 ## Repository
 
@@ -55,11 +56,11 @@ CI must end within 60 minutes on two cores, so its budget is kept in core-minute
 | Makefile | the targets above |
 | pyproject.toml | package `gavrel` and its five dependencies |
 | .ci/run | the CI script |
-| gavrel/ | tech (rule table, layer map), circuits (families as data: hiper, hipercg, dice), spice (the ngspice runner), netlist (schematic writer), layout (template, placer, placement search, router, compactor, drawing, LEF and pin access, OpenROAD array), benches (write check, dominance, hits and the held clock), views (the manual's tables), sweep (the width sweep), cli |
+| gavrel/ | tech (rule table, layer map), circuits (families as data: hiper, hipercg, dice), spice (the ngspice runner), netlist (schematic writer), layout (template, placer, placement search, router, compactor, drawing, LEF and pin access, OpenROAD array), benches (write check, dominance, hits, the held clock and node pairs), views (the manual's tables), sweep (the width sweep), cli |
 | cells/ | the size sets, one TOML file a cell, and beside each its committed row order (`<cell>.order.toml`, written by `make place`). An entry such as `MP4:s` stands for every finger of MP4, their sources and drains alternating from the side written, and the entries at one index of the n and p rows share a group of gate columns as wide as the wider entry. |
 | lib/ | committed views: lib/spice (schematics) and lib/lef |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the library manual, its generated tables (doc/tables, doc/ratios.rst, doc/hits.rst, doc/sweep.rst) and the design review table |
+| doc/ | the library manual, its generated tables (doc/tables, doc/ratios.rst, doc/hits.rst, doc/spacing.rst, doc/sweep.rst) and the design review table |
 | tests/ | unit tests, and tests/cases for inputs that the project writes: hand-written placements of the router's tests (routing/), planted LEF files of the access array (access/), a planted size set that the write check fails (ratios/), and the schematic probes of the second review, run outside CI (review/); tests/faults for the planted faults that signoff's faults check applies |
 | build/ | everything built, never committed |
 
