@@ -679,18 +679,18 @@ netlist.
 Sign-off status
 ---------------
 
-The CI run of 2026-12-20 on a clean clone of the revision that added the held-clock benches ended with this
+The CI run of 2026-12-20 on a clean clone of the revision that added the dominance and write benches ended with this
 verdict::
 
    SIGNOFF OPEN gavrel (not signed off): 8 passed; open: routed, logic, liberty, arcs, spec; not applicable: lock, goals
 
 The checks drc, abutment, lvs, pex, lef, original, rebuilt and faults pass on the compacted cells. A clean clone has
-no lock to compare, and ``signoff run --only lock`` in the working copy passes. In the spec check the rows that the
-hit and held-clock benches judge pass at tt and ss: no upset in any of the three latches, no int1_lost in the two
-HiPeR latches, and no undriven case in ga_hipercg_lat_1. The planted MP3 fault fails hiper_lat_int1_held, and the
-plain-loop fault fails hipercg_lat_driven with 8 undriven cases of 12 at each corner, as they must. The library is
-not signed off. The open checks fail on items that are listed, with their reasons, on ``signoff/pending``. These are
-the routed block, the Verilog models, the Liberty files and their arcs, and the specification's rows whose cells or
-benches do not exist yet (the dominance and write benches on the extracted netlists, and the flip-flop). In the same
-run ``make access`` routed 1402 instances (each cell in four flips at seven offsets, among kit cells) with no
-violation and no pin-access error.
+no lock to compare, and ``signoff run --only lock`` in the working copy passes. In the spec check 11 of the 16
+binding rows pass at tt and ss: no upset in any of the three latches, no int1_lost in the two HiPeR latches, no
+undriven case in ga_hipercg_lat_1, and no failing point of dominance or of the write check. The other 5 are the
+flip-flop's, which is not drawn. The planted MP3 fault fails hiper_lat_int1_held, and the plain-loop fault fails
+hipercg_lat_driven with 8 undriven cases of 12 at each corner, as they must. The library is not signed off. The open
+checks fail on items that are listed, with their reasons, on ``signoff/pending``. These are the routed block, the
+Verilog models, the Liberty files and their arcs, and the flip-flop's rows. In the same run ``make access`` routed
+1402 instances (each cell in four flips at seven offsets, among kit cells) with no violation and no pin-access error.
+The spacing benches, added after that run, report stretch rows only.
