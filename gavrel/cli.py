@@ -174,8 +174,7 @@ def size_bench_setup(arguments):
         text = path.read_text()
     except OSError as error:
         raise BenchError(f"{arguments.command}: cannot read the netlist {path} ({error.strerror})") from None
-    if not re.search(rf"^\.subckt\s+{re.escape(arguments.cell)}\s", text, re.MULTILINE | re.IGNORECASE):
-        raise BenchError(f"{arguments.command}: the netlist {path} has no subckt {arguments.cell}")
+    hits.subckt(text, arguments.cell)
     processes = arguments.processes.split(",") if arguments.processes else swept(setting["PROCESS"])
     unknown = [process for process in processes if process not in spice.CORNERS]
     if unknown:
@@ -196,8 +195,10 @@ def dominance_bench(arguments):
     cell, text, processes, folder = size_bench_setup(arguments)
     if not dominance.applies(cell):
         raise BenchError(f"dominance: {cell.name} has no MN3, MP3, MP4 and MN4")
-    share = float(os.environ["SIGNOFF_INT1_SHARE"]) if os.environ.get("SIGNOFF_INT1_SHARE") else \
-        corner_parameter("int1_share")
+    if os.environ.get("SIGNOFF_INT1_SHARE"):
+        share = signoff_settings("dominance", ("INT1_SHARE",), ("INT1_SHARE",))[1][0]
+    else:
+        share = corner_parameter("int1_share")
     start, runs = resource.getrusage(resource.RUSAGE_CHILDREN), spice.runner.started
     levels = [level for process in processes for level in dominance.measure(text, cell, process, folder / process)]
     for point in dict.fromkeys(level.point for level in levels):
@@ -310,7 +311,7 @@ def gated_bench(arguments):
     for case, charge in report.above.items():
         print(f"loop {case.name}: above {charge * 1e15:.2f} fC (not searched)")
     if not report.loop:
-        print(f"no case leaves the loop flipped with Q right up to q_max, so loop_qcrit_fc is q_max")
+        print("no case leaves the loop flipped with Q right up to q_max, so loop_qcrit_fc is q_max")
     for case, time in report.floats.items():
         coarse = report.coarse[case]
         held = ("held to the window" if time is None
@@ -358,7 +359,7 @@ def spacing_bench(arguments):
         print(f"not hit: {net} with Q = {stored}, {reason}")
     closest = spacing.least_critical(report, vdd)
     if closest is None:
-        print(f"no pair upsets Q, so least_critical_um is the cell's width")
+        print("no pair upsets Q, so least_critical_um is the cell's width")
     else:
         print(f"closest critical pair: {closest.first} and {closest.second}")
     print(f"critical_pairs = {len(spacing.critical(report, vdd))}")

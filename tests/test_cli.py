@@ -211,7 +211,7 @@ def test_size_bench_without_signoff_settings(monkeypatch, capsys, bench):
 @pytest.mark.parametrize("bench", ["dominance", "write"])
 @pytest.mark.parametrize("netlist, processes, message", [
     ("absent", "tt", "cannot read the netlist"),
-    ("other", "tt", "has no subckt ga_hiper_lat_1"),
+    ("other", "tt", "no subckt ga_hiper_lat_1 in the netlist"),
     ("cell", "tt,xx", "no model corner xx"),
 ])
 def test_size_bench_refuses(monkeypatch, tmp_path, capsys, bench, netlist, processes, message):
@@ -224,6 +224,16 @@ def test_size_bench_refuses(monkeypatch, tmp_path, capsys, bench, netlist, proce
                  "--out", str(tmp_path / "run")]
     assert main(arguments) != 0
     assert message in capsys.readouterr().err
+
+
+def test_dominance_bench_with_a_garbled_share(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(REPOSITORY)
+    monkeypatch.setenv("SIGNOFF_INT1_SHARE", "30%")
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt ga_hiper_lat_1 Q D GATE_N VDD VSS\n.ends\n")
+    assert main(["dominance", "--cell", "ga_hiper_lat_1", "--netlist", str(path), "--processes", "tt",
+                 "--out", str(tmp_path)]) != 0
+    assert "does not parse" in capsys.readouterr().err
 
 
 def test_size_bench_unknown_signoff_corner(monkeypatch, tmp_path, capsys):

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from gavrel.benches import BenchError, gated, hits
+from gavrel.benches import BenchError, gated, hits, level
 from gavrel.spice import models, run
 
 VDD = 1.2
@@ -20,7 +20,7 @@ TOY_STATE = {"qint": 1, "int2": 1, "int3": 0}
 
 def nodes(stored, q=None, int2=None, int3=None):
     """End voltages of a HiPeR latch holding `stored`, each at its level unless given."""
-    held = {net: VDD * gated.level(STATE, net, stored) for net in STATE}
+    held = {net: VDD * level(STATE, net, stored) for net in STATE}
     held["Q"] = VDD * stored
     for name, value in (("Q", q), ("int2", int2), ("int3", int3)):
         if value is not None:
@@ -316,7 +316,7 @@ def test_capacitance_by_hand(tmp_path):
 def test_watch_sense(tmp_path, stored, hold):
     """i_test against qint's value: held through 1 Mohm it moves qint by 0.1 V and Q holds; floating, it takes qint
     across half of vdd in about 600 ns, inside the watch of 1.8 us."""
-    rail = "VDD" if gated.level(TOY_STATE, "qint", stored) else "VSS"
+    rail = "VDD" if level(TOY_STATE, "qint", stored) else "VSS"
     header, netlist = toy(tmp_path, hold=rail if hold else None)
     case = hits.Case("int2", "down" if stored else "up", stored)
     found_probes, end = toy_ends(tmp_path, header, netlist, stored, case, 0.0)

@@ -44,6 +44,23 @@ def swept(process: str) -> tuple[str, ...]:
     return SWEPT[process]
 
 
+def ordered(found) -> list[Point]:
+    """Points without repeats, by process, supply and temperature."""
+    return sorted(set(found), key=lambda point: (point.process, float(point.supply), float(point.temperature)))
+
+
+def level(state: dict, net: str, stored: int) -> int:
+    """The level of a storage net while Q holds `stored`; a family's STATE gives the levels while Q = 1."""
+    if net not in state:
+        raise BenchError(f"the family's state has no level for {net}")
+    return state[net] if stored else 1 - state[net]
+
+
+def wrong_side(value: float, expected: int, vdd: float) -> bool:
+    """A node meant to be at `expected` (0 or 1) is across half of vdd from it."""
+    return value < vdd / 2 if expected else value > vdd / 2
+
+
 def points(processes=CORNERS) -> tuple[Point, ...]:
     return tuple(Point(*values) for values in itertools.product(processes, SUPPLIES, TEMPERATURES))
 

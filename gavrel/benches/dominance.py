@@ -7,7 +7,7 @@ from pathlib import Path
 
 from gavrel.spice import models, run
 
-from . import BenchError, Point, points, sweep
+from . import BenchError, Point, ordered, points, sweep
 
 # net: devices that fight over it, qint held, int2 forced, and whether the net must stay low
 CASES = {
@@ -113,5 +113,4 @@ def least_margin(levels: list[Level], share: float) -> Level:
 
 
 def failing_points(levels: list[Level], share: float) -> list[Point]:
-    return sorted({level.point for level in levels if not level.holds(share)},
-                  key=lambda point: (point.process, float(point.supply), float(point.temperature)))
+    return ordered(level.point for level in levels if not level.holds(share))

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from gavrel.spice import run
 
-from . import LOAD, BenchError
+from . import LOAD, BenchError, level, wrong_side
 from . import hits
 from .hits import COARSE, FINE, HIT, OBSERVE, Case, Clock
 
@@ -40,17 +40,6 @@ CAPACITANCE = re.compile(rf"^cap {NUMBER} {NUMBER}\s*$")
 CHECKED = re.compile(rf"^check {NUMBER} {NUMBER}\s*$")
 
 
-def level(state: dict, net: str, stored: int) -> int:
-    """The level of a storage net while Q holds `stored`; the family's STATE gives the levels while Q = 1."""
-    if net not in state:
-        raise BenchError(f"gated: the family's state has no level for {net}")
-    return state[net] if stored else 1 - state[net]
-
-
-def _wrong_side(value: float, expected: int, vdd: float) -> bool:
-    return value < vdd / 2 if expected else value > vdd / 2
-
-
 @dataclass
 class End:
     """A case at one charge, at the end of the hit stage: every probed net's voltage, Q under the name Q."""
@@ -59,10 +48,10 @@ class End:
     nodes: dict
 
     def q_right(self, vdd: float) -> bool:
-        return not _wrong_side(self.nodes["Q"], self.case.stored, vdd)
+        return not wrong_side(self.nodes["Q"], self.case.stored, vdd)
 
     def loop_flipped(self, vdd: float, state: dict) -> bool:
-        return all(_wrong_side(self.nodes[net], level(state, net, self.case.stored), vdd) for net in LOOP)
+        return all(wrong_side(self.nodes[net], level(state, net, self.case.stored), vdd) for net in LOOP)
 
     def floats(self, vdd: float, state: dict) -> bool:
         """The second loop flipped while Q is still right: `qint` is then held by its own charge alone."""
@@ -80,7 +69,7 @@ class Watch:
 
     def changed(self, vdd: float) -> bool:
         """Q crossed half of vdd at some time in the watch."""
-        return _wrong_side(self.q_far, self.case.stored, vdd)
+        return wrong_side(self.q_far, self.case.stored, vdd)
 
 
 @dataclass
@@ -334,7 +323,7 @@ def parse_capacitance(log: str, vdd: float, high: int) -> float:
         raise BenchError(f"gated: {len(matches)} capacitance results, or one unparsed")
     line, match = matches[0]
     capacitance, held = _numbers(line, match.groups())
-    if _wrong_side(held, high, vdd):
+    if wrong_side(held, high, vdd):
         raise BenchError(f"gated: the operating point holds {STORE} at {held:.3f} V, not at its stored level")
     if capacitance <= 0:
         raise BenchError(f"gated: capacitance {capacitance:g} F on {STORE} is not positive")

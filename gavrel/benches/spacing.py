@@ -11,7 +11,7 @@ import klayout.db as db
 
 from gavrel.spice import run
 
-from . import BenchError
+from . import BenchError, level, wrong_side
 from . import hits
 from .hits import Case, Clock
 
@@ -142,8 +142,7 @@ def pair_cases(storage, state: dict, diffusions_of: dict, stored: int) -> tuple[
     is on it, and the nets that cannot be moved so, with the reason."""
     found, skipped = [], {}
     for net in storage:
-        level = state[net] if stored else 1 - state[net]
-        direction = DIRECTION[level]
+        direction = DIRECTION[level(state, net, stored)]
         if direction in diffusions_of.get(net, ()):
             found.append(Case(net, direction, stored))
         else:
@@ -188,7 +187,7 @@ def parse_pairs(log: str, pairs) -> dict[tuple[int, int], tuple[float, float]]:
 
 
 def upset(q_end: float, stored: int, vdd: float) -> bool:
-    return q_end < vdd / 2 if stored else q_end > vdd / 2
+    return wrong_side(q_end, stored, vdd)
 
 
 def critical(report: Report, vdd: float) -> list[tuple[str, str]]:

@@ -8,7 +8,7 @@ import numpy as np
 
 from gavrel.spice import models, run
 
-from . import LOAD, SLEW, BenchError, Point, points, sweep
+from . import LOAD, SLEW, BenchError, Point, level, ordered, points, sweep
 
 EDGE = 1e-9
 # half the period of the HiPeR paper's 500 MHz clock
@@ -117,8 +117,7 @@ def settle_time(time, wave, target, band, start, end):
 
 
 def level_of(cell, net: str, q: int) -> int:
-    level = cell.family.STATE[net]
-    return level if q else 1 - level
+    return level(cell.family.STATE, net, q)
 
 
 def judge(table: dict[str, np.ndarray], cell, point: Point, value: str) -> Write:
@@ -184,5 +183,4 @@ def slowest(results: list[Write]) -> Write:
 
 def failing_points(results: list[Write]) -> list[Point]:
     """Points at which either value is not written."""
-    return sorted({result.point for result in results if not result.written},
-                  key=lambda point: (point.process, float(point.supply), float(point.temperature)))
+    return ordered(result.point for result in results if not result.written)
