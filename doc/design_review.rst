@@ -546,7 +546,7 @@ or a count with no test at its edge, and each now has one that fails on the chan
      - The check is a function of the pitch, the pad, the gate and the space. Tests take it at and one grid step
        past each term, and a table with a gate longer than the pad meets the pad-to-gate term through the
        template.
-     - tests/test_layout.py::test_poly_pad_to_the_next_gate and the three tests beside it
+     - tests/test_template.py::test_poly_pad_to_the_next_gate and the three tests beside it
    * - FD-3
      - The runner counted two ngspice runs for one, so the run count that CI prints for the budget was unchecked.
      - low

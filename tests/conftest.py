@@ -48,3 +48,19 @@ def table_without(folder, rule):
     path = folder / "rules.csv"
     path.write_text("".join(kept))
     return load_rules(path=path)
+
+
+def table_with(folder, values):
+    """The kit's rule table with the given values of named rules, loaded."""
+    lines = TABLE.read_text().splitlines(keepends=True)
+    found = set()
+    for index, line in enumerate(lines):
+        fields = line.split(",")
+        if fields[0] in values:
+            fields[1] = values[fields[0]]
+            lines[index] = ",".join(fields)
+            found.add(fields[0])
+    assert found == set(values)
+    path = folder / "rules.csv"
+    path.write_text("".join(lines))
+    return load_rules(path=path)

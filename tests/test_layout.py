@@ -14,14 +14,10 @@ from gavrel.layout.router import Router
 from gavrel.layout import compact as compact_module
 from gavrel.layout.compact import violations
 from gavrel.layout.lef import LefError
-from gavrel.layout.template import USED, TemplateError, build_template, poly_contacts_clear
-from gavrel.tech import load_layers, load_rules
-
-from conftest import table_without
+from gavrel.tech import load_layers
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 SIZES = REPOSITORY / "cells" / "ga_hiper_lat_1.toml"
-TABLE = REPOSITORY / "gavrel" / "tech" / "sg13g2_rules.csv"
 PORTS = ("Q", "D", "GATE_N", "VDD", "VSS")
 
 
@@ -97,56 +93,6 @@ def test_device_rows_clear_the_implant(template, rules):
     assert template.n_outer - tie_psd_top >= nm(rules, "pSD.j")
     top_psd = template.height - template.tie_half - nm(rules, "pSD.d1")
     assert template.p_outer + nm(rules, "pSD.i") <= top_psd
-
-
-@pytest.mark.parametrize("missing", USED)
-def test_template_refuses_a_table_without_a_rule(tmp_path, missing):
-    with pytest.raises(TemplateError, match=missing.replace(".", r"\.")):
-        build_template(table_without(tmp_path, missing))
-
-
-def table_with(tmp_path, values):
-    lines = []
-    for line in TABLE.read_text().splitlines(keepends=True):
-        fields = line.split(",")
-        if fields[0] in values:
-            fields[1] = values[fields[0]]
-        lines.append(",".join(fields))
-    path = tmp_path / "rules.csv"
-    path.write_text("".join(lines))
-    return load_rules(path=path)
-
-
-# poly contacts on neighbouring gates: the 0.51 um pitch less a 0.30 um pad leaves 0.21 um between two pads
-
-def test_poly_pads_at_gat_b_are_taken(tmp_path):
-    assert build_template(table_with(tmp_path, {"Gat.b": "0.21"})).pitch == 510
-
-
-def test_poly_pads_a_grid_step_closer_than_gat_b_are_refused(tmp_path):
-    with pytest.raises(TemplateError, match="poly contacts on neighbouring gates"):
-        build_template(table_with(tmp_path, {"Gat.b": "0.215"}))
-
-
-# a gate longer than the pad (0.32 um against 0.30) makes the pad's space to the next gate the closer one: the
-# pitch is 0.70 um, the pads 0.40 apart and a pad 0.39 from the next gate
-@pytest.mark.parametrize("space, clear", [(390, True), (395, False), (400, False)])
-def test_poly_pad_to_the_next_gate(space, clear):
-    assert poly_contacts_clear(700, 300, 160, space) is clear
-
-
-@pytest.mark.parametrize("space, clear", [(210, True), (215, False)])
-def test_poly_pad_to_the_next_pad(space, clear):
-    assert poly_contacts_clear(510, 300, 65, space) is clear
-
-
-def test_long_gate_table_meets_the_pad_to_gate_limit(tmp_path):
-    # such a gate leaves no room for the poly buses, so the table is refused there once the contacts pass
-    long_gate = {"Gat.a": "0.32", "Gat.d": "0.02"}
-    with pytest.raises(TemplateError, match="poly contacts on neighbouring gates"):
-        build_template(table_with(tmp_path, long_gate | {"Gat.b": "0.395"}))
-    with pytest.raises(TemplateError, match="poly buses"):
-        build_template(table_with(tmp_path, long_gate | {"Gat.b": "0.39"}))
 
 
 # row limits in the size-set loader
