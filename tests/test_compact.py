@@ -539,6 +539,74 @@ def test_enclosure_takes_the_shape_with_more_room(rules, first_wide):
     assert around == {"wire around cont of A"}
 
 
+def enclosed(rules, margins, second=None):
+    """A poly contact at x 0 on variable c inside poly whose left and right edges hang on variables l and r, with
+    the margins (left, bottom, right, top) around the cut as routed; second adds another poly with its margins."""
+    sketch = planted()
+    cut = nm(rules, "Cnt.a")
+    low, c, high = sketch.var("l", -1000), sketch.var("c", 0), sketch.var("r", 1000)
+    sketch.add("cont", "A", (0, 0, cut, cut), c, kind="cont_poly", name="cut")
+    cap = nm(rules, "M1.c1")
+    sketch.add("m1", "A", (0, -cap, cut, cut + cap), c, name="pad")
+    for index, (left, bottom, right, top) in enumerate([margins] + ([second] if second else [])):
+        sketch.add("poly", "A", (-left, -bottom, cut + right, cut + top), low, high, name=f"poly {index}")
+    return sketch, low, c, high
+
+
+SHORT, AMPLE = 65, 200
+
+
+@pytest.mark.parametrize("side", [1, 3], ids=["bottom", "top"])
+def test_enclosure_short_in_y_is_refused(rules, side):
+    margins = [AMPLE] * 4
+    margins[side] = SHORT
+    sketch, *_ = enclosed(rules, margins)
+    with pytest.raises(CompactionError, match="cut has no poly around it that keeps Cnt.d"):
+        constraints(sketch, rules)
+
+
+@pytest.mark.parametrize("side", [1, 3], ids=["bottom", "top"])
+def test_enclosure_at_cnt_d_in_y_is_taken(rules, side):
+    margins = [AMPLE] * 4
+    margins[side] = nm(rules, "Cnt.d")
+    sketch, *_ = enclosed(rules, margins)
+    assert "Cnt.d" in {constraint.rule for constraint in constraints(sketch, rules)}
+
+
+@pytest.mark.parametrize("side", [0, 2], ids=["left", "right"])
+def test_enclosure_short_in_x_is_widened_to_cnt_d(rules, side):
+    margins = [AMPLE] * 4
+    margins[side] = SHORT
+    sketch, low, c, high = enclosed(rules, margins)
+    found, x = least(sketch, rules)
+    inner, poly = (box(sketch, shape, x) for shape in (sketch.shapes[0], sketch.shapes[2]))
+    assert (inner[0] - poly[0] if side == 0 else poly[2] - inner[2]) == nm(rules, "Cnt.d")
+    moved = nudged(x, c, 5) if side == 0 else nudged(x, high, 5)
+    assert "Cnt.d" in {constraint.rule for constraint in violations(found, moved)}
+
+
+@pytest.mark.parametrize("short_first", [True, False])
+def test_enclosure_passes_over_a_shape_short_in_y(rules, short_first):
+    short, ample = (AMPLE, AMPLE, AMPLE, SHORT), (AMPLE, AMPLE, 2 * AMPLE, AMPLE)
+    first, second = (short, ample) if short_first else (ample, short)
+    sketch, *_ = enclosed(rules, first, second)
+    around = {constraint.about for constraint in constraints(sketch, rules) if constraint.rule == "Cnt.d"}
+    assert around == {f"poly {1 if short_first else 0} around cut"}
+
+
+# via landings: less than V1.c1 above or below makes the end cap go across
+@pytest.mark.parametrize("above, rule", [(45, "V1.c1"), (50, "V1.c")])
+def test_via_landing_takes_the_end_cap_across_when_short_above(rules, above, rule):
+    sketch = planted()
+    cut = nm(rules, "V1.a")
+    low, v, high = sketch.var("l", -1000), sketch.var("v", 0), sketch.var("r", 1000)
+    sketch.add("via1", "A", (0, 0, cut, cut), v, name="via")
+    sketch.add("m1", "A", (-300, -300, cut + 300, cut + above), low, high, name="landing")
+    sketch.add("m2", "A", (-100, -100, cut + 100, cut + 100), v, name="pad")
+    named = {constraint.rule for constraint in constraints(sketch, rules) if constraint.about == "landing around via"}
+    assert named == {rule}
+
+
 # Metal1 pads of contacts, as the drawing decides them
 
 def pad_choice(rules, run_bottom, obstacle_top, landing=False):
