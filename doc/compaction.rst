@@ -75,15 +75,25 @@ past the diffusion (Gat.c) is a y rule that the template keeps, and the compacto
 it.
 
 Two pieces of one net that stand one above the other, less than the space apart, are joined by the drawing only
-where they overlap in x, because closing does not fill a gap at a corner. Such a pair is left alone where a piece on
-the same variable as one of them reaches into the y range of the other less than the space from it. That gap is
-filled and closes the corner, so it is kept under the space ("(filled)"). Any other pair either keeps an overlap in
-x of the layer's least width ("(joined)"), and the drawing fills the gap between them with a line that wide, or
-keeps the space at its corner as the deck measures it ("(corner)"), the euclidian distance, which with the vertical
-gap fixed gives the least gap in x. A pair that overlaps that much as routed is joined. Every other pair starts
-apart, and each pair on the critical path is then joined in turn, up to eight of them, where the constraints still
-have a solution and the least width falls. The width sweep found the fault that this mends: two poly pads of qint at
-0.06 um vertical gap were drawn 0.135 um apart in x, and the kit's deck reported Gat.b.
+where they overlap in x, because closing does not fill a gap at a corner. Two pieces side by side that share less
+than the layer's least width of y are treated the same way, because the drawing would join them with a piece as low
+as their shared range, which breaks the width rule (Gat.a, M1.a or M2.a). Such a pair is left alone where a piece on
+the same variable as one of them shares at least the least width of y with the other and stands less than the space
+from it. That gap is filled and closes the corner, so it is kept under the space ("(filled)"). Any other pair
+either keeps an overlap in x of the layer's least width ("(joined)"), and the drawing fills the gap between them
+with a line that wide, or keeps the space at its corner as the deck measures it ("(corner)"), the euclidian
+distance, which with the vertical gap fixed gives the least gap in x. A pair that overlaps that much as routed is
+joined. Every other pair starts apart. A pair whose corner constraint closes a positive cycle is joined first, up
+to eight of them, and each pair on the critical path is then joined in turn, up to eight, where the constraints
+still have a solution and the least width falls.
+
+Two faults were mended this way. The width sweep found two poly pads of qint at 0.06 um vertical gap drawn
+0.135 um apart in x, which the kit's deck reported as Gat.b. A grid of size points found poly pieces sharing
+0.035 um of y drawn 0.15 um apart, joined by a piece 0.035 um high, which the deck reported as Gat.a. The
+second is kept as a planted size set (tests/cases/poly_join), which signoff's DRC runs on in the unit tests.
+
+The drawing refuses a join that would still be narrower than the layer's width rule, naming the net and its place,
+so that such a cell fails at build time and not only in the kit's deck.
 
 Each signal pin's run of track carries a landing band, the run's length and the platform's Via1 landing height
 (0.21 um) centred on the track, as Metal1 of the pin's net (and the landing's Metal2 likewise). The band is not
@@ -102,7 +112,9 @@ the grid. Wells, implants, taps and rails are drawn afterwards from the template
 pSD of the pMOS row reaches past both side edges by pSD.c1, or further where the diffusion nearest an edge needs
 pSD.c.
 
-The constraints with a positive cycle have no solution, and the build fails with the rules and shapes on the cycle.
+Constraints with a positive cycle that no join of a corner pair opens have no solution, and the build fails with
+the rules and shapes on the cycle. One size point of ga_dice_lat_1 in its committed order fails this way
+(tests/cases/cycle), and it is listed on signoff/pending.
 An input whose routed shapes already break a rule in a way that no move in x can mend (two nets overlapping, a
 contact with no Metal1 around it, a gate that crosses no diffusion), a shape that is empty or anchored to no
 variable, and a wire that runs from right to left are refused with the shape named. After the second pass every
@@ -138,17 +150,18 @@ net at a corner apart or their corner filled.
      - Cnt.f 20, M1.b 7, Gat.d 5, Act.b/2 2, Gat.b 2, Metal2.pitch 1, Gat.b (corner) 1
    * - ga_hipercg_lat_1
      - 22.56
-     - 18.260
+     - 18.285
      - 18.72
      - 2.29
-     - Cnt.f 20, Gat.b 11, M1.b 9, Gat.d 4, Metal2.pitch 2, Act.b/2 1, Act.b 1, Gat.b (corner) 1, M1.b (order) 1,
+     - Cnt.f 19, Gat.b 11, M1.b 9, Gat.b (corner) 3, Gat.d 3, Metal2.pitch 2, Act.b/2 1, Act.b 1, M1.b (order) 1,
        Gat.b/2 1
    * - ga_dice_lat_1
      - 22.56
-     - 17.200
+     - 17.225
      - 17.28
      - 2.12
-     - Cnt.f 24, Gat.b 10, M1.b 7, Gat.d 6, Act.b/2 2, Metal2.pitch 2, Gat.b (filled) 1, M1.b (order) 1
+     - Cnt.f 23, Gat.b 9, M1.b 7, Gat.d 5, Gat.b (corner) 3, Act.b/2 2, Metal2.pitch 2, Gat.b (filled) 1,
+       M1.b (order) 1
 
 The critical path of ga_hiper_lat_1 starts at the left edge with the diffusion of MPOUT, runs along the pin run of
 Q (Metal2.pitch), past its landing band to the Metal1 of int1a (M1.b), and then through the core. There it
@@ -157,6 +170,8 @@ contacts that sit between two diffusions (Gat.d from each) or beside each other 
 their 0.30 um poly pads). It ends at the input inverter MPIN and the right edge. The contacted diffusion alone
 takes 5.1 um of the 12.405 um. The kit's latch holds 0.45 um of width a transistor, ga_hiper_lat_1 0.48,
 ga_hipercg_lat_1 0.65 and ga_dice_lat_1 0.58, where the gate contacts of the two larger cells crowd the single
-gate track. The corner rule costs ga_hiper_lat_1 0.075 um of least width and no site. ga_hipercg_lat_1 is one site
+gate track. The corner rule costs ga_hiper_lat_1 0.075 um of least width and no site. Keeping pieces that share
+less than a line of y as at a corner costs ga_hipercg_lat_1 and ga_dice_lat_1 0.025 um each and no site, and leaves
+ga_hiper_lat_1 as it was. ga_hipercg_lat_1 is one site
 wider than its previous order (18.24 um) was under the old rule. That order took 94 passes, more than the 40 now
 allowed, so it was not drawn again under the new rule.

@@ -732,3 +732,80 @@ fault. Each was found in a run and fixed before the benches went into CI.
      - signoff's faults check in CI, which builds the faulted copy with ``make views`` and simulates
        hipercg_lat_driven on it.
 
+
+
+The third fault draw and the poly join
+--------------------------------------
+
+A third draw of ten one-line changes over gavrel/ was judged as the second was. Two changes that can be observed
+passed everything (FD-7 and FD-8). A third, ``< 0`` to ``< -1`` in the template's guard on the source and drain
+length, has no row, because every length in that guard is a multiple of the 5 nm grid, so no rule table can tell
+the two forms apart. Besides the draw, a grid of size points outside the committed size sets, each drawn in its
+family's committed order, gave nine cells that route but fail the kit's DRC on Gat.a or Gat.b where poly pieces of
+one net are joined (FD-9). A random grid of 96 more size points, run while FD-9 was mended, found compactions that
+end in a positive cycle (FD-10).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - FD-7
+     - ``2 * contact_pad`` changed to ``3 * contact_pad`` in the template's guard on contact pads two columns apart
+       (M1.b). With the kit's rules neither form raises, and the tests reached only three of the nine
+       ``TemplateError`` guards.
+     - medium
+     - Every guard is tested with a planted rule table one grid step past its limit, which must fail with that
+       guard's own message, and one exactly at its limit, which must build. The tables are edits of the committed
+       table made in the test. The guard on fewer than two routing tracks cannot build at its limit, because with
+       two tracks the only gate track lies on a contact line and the row guard then refuses the table. Its test
+       calls ``spread`` at the limit and shows that the template is refused by the row guard.
+     - tests/test_template.py. With ``3 * contact_pad`` the case ``test_table_at_a_limit_builds[contact-pads]``
+       (M1.c1 0.265, pads 2 x 345 less M1.b 180 = 510, the pitch) fails. Each of the other guards was changed in a
+       copy (``>`` to ``>=``, ``or`` to ``and``, a factor or a sign), and every change failed at least one test of
+       the file or of tests/test_layout.py.
+   * - FD-8
+     - ``min(sides[1], sides[3])`` changed to ``min(sides[1], sides[2])`` in ``_enclosures`` of the compactor,
+       which then takes the right margin for the top one. A contact can be tied to a shape that does not hold it
+       vertically, and the committed cells do not show it.
+     - medium
+     - Tests plant a poly contact whose poly is 5 nm short of Cnt.d on one side and ample on the other three, for
+       each side in turn, and one exactly at Cnt.d above and below. A short and an ample outer shape are given in
+       both orders, and the Via1 end cap goes across below V1.c1 above.
+     - tests/test_compact.py. With the change, test_enclosure_short_in_y_is_refused[top],
+       test_enclosure_short_in_x_is_widened_to_cnt_d[right] and test_enclosure_passes_over_a_shape_short_in_y[True]
+       fail.
+   * - FD-9
+     - Two poly pieces of one net that share less than Gat.a of y (0.035 um in the planted case, qint of
+       ga_hiper_lat_1 at a size point, 12.96 um) were allowed to close up like any pair of one net, and the
+       drawing's closing joined them with a piece as high as their shared range. The kit's deck found one Gat.a
+       marker at (2.66, 2.837) um. The same join can be drawn on Metal1 and Metal2, and pieces that share no y
+       but touch in y were left less than the space apart and not joined (Gat.b).
+     - high
+     - The compactor keeps such a pair as at a corner, either the space apart as the deck measures it or
+       overlapping in x by the layer's least width, and a piece fills a corner only where it shares at least that
+       width of y. The drawing refuses a join that would still be narrower than the width rule and names the net
+       and its place. ga_hiper_lat_1 is unchanged, and ga_hipercg_lat_1 and ga_dice_lat_1 keep their widths with
+       0.025 um more least width each.
+     - tests/cases/poly_join and tests/test_layout.py::test_planted_poly_join_is_clean_in_the_kit_drc, which runs
+       signoff's DRC on the planted size set (one Gat.a marker before the fix, none after). In tests/test_compact.py
+       test_one_net_sharing_less_than_a_line_in_y_keeps_the_space (0, 35 and 125 nm shared),
+       test_one_net_sharing_a_line_in_y_closes_up (130 nm), the overlapping pair and the corner fill, which fail on
+       the compactor before the fix. In tests/test_layout.py the drawing's refusal at 35 and 125 nm and its join at
+       130 nm. The grid of 96 size points of FD-10: the 50 that routed and compacted passed signoff's DRC and LVS.
+   * - FD-10
+     - Four of the 96 size points routed in their committed order but ended in a positive cycle in the compactor,
+       between the fill of one corner and the space of another corner of the same net. The compactor had such
+       cycles before FD-9 was mended.
+     - medium
+     - A corner pair whose space constraint closes a positive cycle is joined instead, up to eight pairs. That
+       compacts the HiPeR-CG point. The three DICE points still end in a cycle after the join, between the joined
+       Metal1 overlap and a poly order constraint.
+     - tests/test_compact.py::test_a_corner_that_closes_a_positive_cycle_is_joined, the blocked cycle that no
+       join opens, and the trial count at and one past two cycles. Open: one DICE point is planted
+       (tests/cases/cycle) and listed on signoff/pending (plan:compact:cycle), and
+       tests/test_layout.py::test_planted_cycle_compacts keeps the row in step with the case.

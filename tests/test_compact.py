@@ -2,6 +2,7 @@ import math
 
 import pytest
 
+from gavrel.layout import compact as compact_module
 from gavrel.layout.compact import (LEFT, NEEDED, RIGHT, CompactionError, Constraint, Edge, Shape, Sketch, compact,
                                    constraints, critical_path, longest_path, violations)
 from gavrel.layout.compact import least_width as narrowest
@@ -363,6 +364,65 @@ def test_critical_path_picks_the_longer_of_two_unequal_ways():
         assert [constraint.about for constraint in critical_path(found, setter)] == ["long", "long"]
 
 
+@pytest.mark.parametrize("first, second", [(100, 250), (250, 100), (250, 250)])
+def test_of_two_constraints_between_one_pair_the_longer_sets_the_position(first, second):
+    found = [Constraint(LEFT, 2, first, "M1.b", "first"), Constraint(LEFT, 2, second, "Gat.b", "second"),
+             Constraint(2, RIGHT, 0, "M1.b/2", "edge")]
+    x, setter = longest_path(3, found)
+    assert x[2] == max(first, second)
+    # of two equal constraints the later one is named, as without the reduction
+    assert found[setter[2]].about == ("first" if first > second else "second")
+
+
+def cycles_at_corners(copies=1, blocked=False):
+    """Poly of one net in each copy: a line on variable a fills the corner to a pad on b, which keeps b within 400 nm
+    right of a, while a second pair of the net at a corner, 100 nm apart as routed, would keep b at least 480 nm
+    right of a unless the pair overlaps, which puts b 170 nm right of a."""
+    sketch = planted()
+    for copy in range(copies):
+        left, net = 5000 * copy, f"A{copy}"
+        a, b = sketch.var(f"a{copy}", left), sketch.var(f"b{copy}", left + 400)
+        sketch.add("poly", net, (left - 150, 0, left + 150, 300), a)
+        sketch.add("poly", net, (left + 250, 360, left + 550, 660), b)
+        sketch.add("poly", net, (left - 55, 0, left + 75, 660), a)
+        sketch.add("poly", net, (left + 1170, 1000, left + 1300, 1300), a, name=f"low line {copy}")
+        sketch.add("poly", net, (left + 1400, 1330, left + 1530, 1600), b, name=f"high line {copy}")
+        if blocked:
+            # lines of two other nets keep b at least 200 nm right of a
+            sketch.add("poly", "Z", (left, 2000, left + 130, 2300), a)
+            sketch.add("poly", "Y", (left + 510, 2000, left + 640, 2300), b)
+    return sketch
+
+
+def test_a_corner_that_closes_a_positive_cycle_is_joined(rules):
+    sketch = cycles_at_corners()
+    named = {constraint.rule for constraint in constraints(sketch, rules)}
+    assert {"Gat.b (filled)", "Gat.b (corner)"} <= named
+    with pytest.raises(CompactionError, match=r"positive cycle.*Gat\.b \(corner\) \(low line 0 to high line 0\)"):
+        least(sketch, rules)
+    solved = narrowest(sketch, rules)
+    low, high = (box(sketch, shape, solved.x) for shape in sketch.shapes if shape.name in ("low line 0", "high line 0"))
+    assert low[2] - high[0] >= nm(rules, "Gat.a")
+    assert not violations(solved.found, solved.x)
+
+
+def test_a_cycle_that_no_join_opens_is_refused(rules):
+    with pytest.raises(CompactionError, match="positive cycle"):
+        narrowest(cycles_at_corners(blocked=True), rules)
+
+
+@pytest.mark.parametrize("trials, solved", [(1, False), (2, True)])
+def test_corners_on_cycles_are_joined_up_to_the_trial_count(rules, monkeypatch, trials, solved):
+    monkeypatch.setattr(compact_module, "CORNER_TRIALS", trials)
+    sketch = cycles_at_corners(copies=2)
+    if solved:
+        result = narrowest(sketch, rules)
+        assert not violations(result.found, result.x)
+    else:
+        with pytest.raises(CompactionError, match="positive cycle"):
+            narrowest(sketch, rules)
+
+
 # refused inputs
 
 @pytest.mark.parametrize("rule", NEEDED)
@@ -510,6 +570,56 @@ def test_a_corner_filled_by_a_line_beside_the_other_piece_closes_up(rules, line,
         # the line stays less than Gat.b from the second pad, so the drawing joins them
         gap = box(sketch, second, x)[0] - (x[a] + 400 - 150 - line)
         assert gap < nm(rules, "Gat.b")
+
+
+def beside(rules, shared, shift=300):
+    """Two poly lines of one net, the second shift nm to the right as routed and sharing shared nm of y with the
+    first."""
+    sketch = planted()
+    half = nm(rules, "Gat.a") // 2
+    a, b = sketch.var("a", 0), sketch.var("b", shift)
+    first = sketch.add("poly", "A", (-half, 0, half, 1000), a)
+    second = sketch.add("poly", "A", (shift - half, 1000 - shared, shift + half, 2000), b)
+    return sketch, first, second, a, b
+
+
+# a join as low as the shared y would break Gat.a, so the lines keep Gat.b in x or overlap by a line
+@pytest.mark.parametrize("shared", [0, 35, 125])
+def test_one_net_sharing_less_than_a_line_in_y_keeps_the_space(rules, shared):
+    sketch, first, second, a, b = beside(rules, shared)
+    found, x = least(sketch, rules)
+    assert box(sketch, second, x)[0] - box(sketch, first, x)[2] == nm(rules, "Gat.b")
+    assert "Gat.b (corner)" in {constraint.rule for constraint in found}
+    assert "Gat.b (order)" not in {constraint.rule for constraint in found}
+
+    solved = narrowest(sketch, rules)
+    assert box(sketch, first, solved.x)[2] - box(sketch, second, solved.x)[0] >= nm(rules, "Gat.a")
+    assert solved.least < x[RIGHT]
+
+
+def test_one_net_sharing_a_line_in_y_closes_up(rules):
+    sketch, first, second, a, b = beside(rules, nm(rules, "Gat.a"))
+    found, x = least(sketch, rules)
+    assert x[b] == x[a]
+    assert "Gat.b (order)" in {constraint.rule for constraint in found}
+    assert "Gat.b (corner)" not in {constraint.rule for constraint in found}
+
+
+@pytest.mark.parametrize("shared", [35, 125])
+def test_one_net_overlapping_and_sharing_less_than_a_line_in_y_keeps_the_overlap(rules, shared):
+    sketch, first, second, a, b = beside(rules, shared, shift=0)
+    found, x = least(sketch, rules)
+    assert "Gat.a (joined)" in {constraint.rule for constraint in found}
+    assert "Gat.a (joined)" in {constraint.rule for constraint in violations(found, nudged(x, b, -5))}
+    assert "Gat.a (joined)" in {constraint.rule for constraint in violations(found, nudged(x, b, 5))}
+
+
+def test_a_line_that_shares_less_than_a_line_in_y_does_not_fill_a_corner(rules):
+    # the line on the first pad's variable shares 125 nm of y with the second pad, so it joins nothing
+    sketch, first, second, a, b = corner_pads(rules, 400)
+    sketch.add("poly", "A", (400 - 150 - 175 - 130, 0, 400 - 150 - 175, 360 + 125), a)
+    named = {constraint.rule for constraint in constraints(sketch, rules)}
+    assert "Gat.b (filled)" not in named and "Gat.b (corner)" in named
 
 
 def test_two_gates_of_one_net_keep_their_space(rules):

@@ -1,4 +1,8 @@
+import dataclasses
 import functools
+import json
+import os
+import subprocess
 import tomllib
 from pathlib import Path
 from types import ModuleType
@@ -7,7 +11,7 @@ import klayout.db as db
 import pytest
 
 from gavrel.circuits import Cell, Device, build
-from gavrel.layout import generate
+from gavrel.layout import draw, generate
 from gavrel.layout.placer import (FINGERS, GAP, PlacementError, expand, fingers_of, group, load_order, order_path, parse_entry,
                                   place, place_columns, write_order)
 from gavrel.layout.router import Router
@@ -439,3 +443,70 @@ def test_generated_pin_that_one_track_reaches_is_refused(monkeypatch):
     cell = build(SIZES)
     with pytest.raises(LefError, match=r"pin \w+: 1 Metal2 tracks reach it, fewer than 2"):
         generate(cell, load_order(order_path(SIZES), cell.name))
+
+
+# same-net joins of the drawing
+
+def joined_pair(template, layers, shared, gap=150):
+    """Two poly lines of net A, gap nm apart in x and sharing shared nm of y, joined as the drawing joins them."""
+    canvas = draw.Canvas("joins", layers)
+    width = template.gate_half * 2
+    canvas.net_box("A", "poly", (0, 0, width, 1000))
+    canvas.net_box("A", "poly", (width + gap, 1000 - shared, 2 * width + gap, 2000))
+    draw._join(canvas, template)
+    return canvas
+
+
+@pytest.mark.parametrize("shared", [35, 125])
+def test_join_narrower_than_gat_a_is_refused(template, layers, shared):
+    with pytest.raises(draw.DrawError, match=r"A poly pieces at \(0\.205, .*narrower than Gat\.a"):
+        joined_pair(template, layers, shared)
+
+
+def test_join_at_gat_a_is_drawn(template, layers):
+    canvas = joined_pair(template, layers, template.gate_half * 2)
+    poly = canvas.region("poly").merged()
+    assert poly.count() == 1 and poly.width_check(template.gate_half * 2).is_empty()
+
+
+def test_pieces_a_space_apart_are_not_joined(template, layers):
+    canvas = joined_pair(template, layers, 35, gap=nm(template.rules, "Gat.b"))
+    assert canvas.region("poly").merged().count() == 2
+
+
+# a point of a size grid in the committed order of ga_hiper_lat_1 whose compacted poly was once joined by a piece
+# 35 nm high (Gat.a at 2.66, 2.837 um)
+POLY_JOIN = REPOSITORY / "tests" / "cases" / "poly_join" / "ga_hiper_lat_1.toml"
+
+
+def test_planted_poly_join_is_clean_in_the_kit_drc(tmp_path, template):
+    cell = build(POLY_JOIN, template.finger_limits())
+    name = "ga_hiper_lat_poly_join"
+    generated = generate(dataclasses.replace(cell, name=name), load_order(order_path(SIZES), cell.name))
+    (tmp_path / "signoff").mkdir()
+    generated.layout.write(str(tmp_path / f"{name}.gds"))
+    (tmp_path / f"{name}.lef").write_text(generated.lef)
+    (tmp_path / "signoff" / "drc.toml").write_text("\n".join([
+        'kind = "cells"', 'kit = "ihp-sg13g2"', "[library]", f'cells = ["{name}"]', 'layout = "{cell}.gds"',
+        'lef = ["{cell}.lef"]']) + "\n")
+    result = subprocess.run(["signoff", "run", "signoff/drc.toml", "--only", "drc"], cwd=tmp_path,
+                            env=dict(os.environ, PDK="ihp-sg13g2"), capture_output=True, text=True)
+    report = json.loads((tmp_path / "build" / "signoff" / "drc" / "report.json").read_text())
+    items = report["checks"]["drc"]["items"]
+    assert [(item["name"], item["status"]) for item in items] == [(name, "pass")], result.stdout + result.stderr
+
+
+# a point of a size grid whose compaction closes a positive cycle that no join opens, a known miss of the compactor
+# that stays listed on signoff/pending for as long as it fails
+CYCLE = REPOSITORY / "tests" / "cases" / "cycle" / "ga_dice_lat_1.toml"
+
+
+def test_planted_cycle_compacts(template):
+    cell = build(CYCLE, template.finger_limits())
+    try:
+        generate(cell, load_order(order_path(REPOSITORY / "cells" / "ga_dice_lat_1.toml"), cell.name))
+        compacted = True
+    except compact_module.CompactionError as error:
+        assert "positive cycle" in str(error)
+        compacted = False
+    assert compacted != ("plan:compact:cycle" in pending_rows())

@@ -49,6 +49,14 @@ class CompactionError(Exception):
     pass
 
 
+class CycleError(CompactionError):
+    """A positive cycle of constraints, which no layout meets, with its constraints in cycle."""
+
+    def __init__(self, message, cycle):
+        super().__init__(message)
+        self.cycle = cycle
+
+
 @dataclass(frozen=True)
 class Edge:
     var: int
@@ -256,11 +264,13 @@ def _spacing(sketch, rules, grid, corners=None):
             space_here = int(limit[a, b])
             named = WIDE[layer][0] if space_here != space else rule
             joined = same and layer in JOINED and one.net is not None and one.net == other.net
-            # pieces of one net that meet only at a corner are not joined by the drawing
-            cornered = joined and one.drawn and other.drawn and dy[a, b] > 0
-            overlapped = cornered and -gap >= _nm(rules, WIDTH[layer], grid)
+            # pieces of one net that share less than a line's least width in y are kept as at a corner, because the
+            # drawing would join them with a piece as low as their shared range
+            least = _nm(rules, WIDTH[layer], grid) if joined else 0
+            cornered = joined and one.drawn and other.drawn and dy[a, b] > -least
+            overlapped = cornered and -gap >= least
             if cornered and not overlapped:
-                kept = _covered(members, pieces, first_boxes, a, b, dx, dy, space, grid, rule)
+                kept = _covered(members, pieces, first_boxes, a, b, dx, dy, space, least, grid, rule)
                 if kept is not None:
                     found.extend(kept)
                     cornered = False
@@ -272,11 +282,12 @@ def _spacing(sketch, rules, grid, corners=None):
                 left, right = other, one
             about = f"{_describe(left)} to {_describe(right)}"
             if gap <= 0:
-                # shapes that overlap as routed are one conductor, or a gate over its diffusion
-                if dy[a, b] <= 0 and (same and (layer == "activ" or one.net == other.net) or rule == "Gat.d"):
-                    continue
                 if overlapped:
                     found.extend(_overlap(left, right, layer, rules, grid, about))
+                    continue
+                # shapes that overlap as routed are one conductor, or a gate over its diffusion
+                if dy[a, b] <= 0 and not cornered and (same and (layer == "activ" or one.net == other.net)
+                                                       or rule == "Gat.d"):
                     continue
                 if dy[a, b] > 0 and joined and not cornered:
                     continue
@@ -294,7 +305,7 @@ def _spacing(sketch, rules, grid, corners=None):
             if cornered:
                 # the drawing does not join them, so they keep the space as the deck measures it, or overlap
                 corners.append(_overlap(left, right, layer, rules, grid, about))
-                space_here = _up(math.sqrt(space_here ** 2 - int(dy[a, b]) ** 2), grid)
+                space_here = _up(math.sqrt(space_here ** 2 - max(int(dy[a, b]), 0) ** 2), grid)
                 found.append(Constraint(left.right.var, right.left.var,
                                         space_here + left.right.offset - right.left.offset, f"{named} (corner)", about,
                                         len(corners) - 1))
@@ -312,12 +323,13 @@ def _overlap(left, right, layer, rules, grid, about):
             for start, end in ((right.left, left.right), (left.left, right.right))]
 
 
-def _covered(shapes, pieces, boxes, a, b, dx, dy, space, grid, rule):
+def _covered(shapes, pieces, boxes, a, b, dx, dy, space, least, grid, rule):
     """Constraints that keep the corner between two same-net pieces filled, or None where nothing fills it.
 
-    The corner is filled where a piece on the same variable as one of them reaches into the y range of the other
-    and stands less than the space from it in x as routed. The drawing joins that piece and the other, and the gap
-    left at the corner is lower than the space, so it is closed too. The gap in x is then kept under the space.
+    The corner is filled where a piece on the same variable as one of them shares at least the least width of y
+    with the other and stands less than the space from it in x as routed. The drawing joins that piece and the
+    other, and the gap left at the corner is lower than the space, so it is closed too. The gap in x is then kept
+    under the space.
     """
     for own, far in ((a, b), (b, a)):
         var = shapes[own].left.var
@@ -325,7 +337,7 @@ def _covered(shapes, pieces, boxes, a, b, dx, dy, space, grid, rule):
             continue
         for index in pieces.get((var, shapes[own].net), ()):
             piece = shapes[index]
-            if (index in (a, b) or dx[index, own] > 0 or dy[index, own] > 0 or dy[index, far] > 0
+            if (index in (a, b) or dx[index, own] > 0 or dy[index, own] > 0 or dy[index, far] > -least
                     or dx[index, far] >= space):
                 continue
             if dx[index, far] <= 0:
@@ -562,6 +574,18 @@ def longest_path(count, found, source=LEFT):
     tails = np.array([constraint.left for constraint in found], dtype=np.int64)
     heads = np.array([constraint.right for constraint in found], dtype=np.int64)
     lengths = np.array([constraint.distance for constraint in found], dtype=np.int64)
+
+    # of the constraints between one pair of variables only the longest can set a position, and of equal ones the
+    # last, as the full pass below would pick; they are sorted by head for one reduction a pass
+    pairs = tails * count + heads
+    ranked = np.lexsort((np.arange(len(found)), lengths, pairs))
+    last = np.flatnonzero(np.diff(pairs[ranked], append=-1))
+    kept = ranked[last]
+    kept = kept[np.lexsort((kept, heads[kept]))]
+    tails, heads, lengths = tails[kept], heads[kept], lengths[kept]
+    starts = np.flatnonzero(np.diff(heads, prepend=-1))
+    targets = heads[starts]
+
     low = UNREACHED
     x = np.full(count, low, dtype=np.int64)
     x[source] = 0
@@ -570,15 +594,20 @@ def longest_path(count, found, source=LEFT):
         reached = x[tails] > low
         candidate = np.where(reached, x[tails] + lengths, low)
         best = np.full(count, low, dtype=np.int64)
-        np.maximum.at(best, heads, candidate)
+        if len(kept):
+            best[targets] = np.maximum.reduceat(candidate, starts)
         better = best > x
         if not better.any():
             break
         chosen = np.nonzero(better[heads] & (candidate == best[heads]))[0]
-        setter[heads[chosen]] = chosen
+        setter[heads[chosen]] = kept[chosen]
         x = np.maximum(x, best)
     else:
-        raise CompactionError(_cycle(found, setter, better))
+        cycle = _cycle(found, setter, better)
+        if not cycle:
+            raise CompactionError("the constraints do not settle, but no positive cycle was traced")
+        names = [f"{constraint.rule} ({constraint.about})" for constraint in cycle]
+        raise CycleError("the constraints have a positive cycle, so no layout meets them: " + "; ".join(names), cycle)
     return x, setter
 
 
@@ -588,12 +617,11 @@ def _cycle(found, setter, moving):
     seen = []
     while var not in seen:
         if setter[var] < 0:
-            return "the constraints do not settle, but no positive cycle was traced"
+            return []
         seen.append(var)
         var = found[setter[var]].left
     loop = seen[seen.index(var):]
-    names = [f"{found[setter[item]].rule} ({found[setter[item]].about})" for item in reversed(loop)]
-    return "the constraints have a positive cycle, so no layout meets them: " + "; ".join(names)
+    return [found[setter[item]] for item in reversed(loop)]
 
 
 def critical_path(found, setter, target=RIGHT):
@@ -653,12 +681,22 @@ class Least:
 def least_width(sketch, rules):
     """Least positions of a sketch and the narrowest cell on whole sites, without the second pass.
 
-    Each pair of one net at a corner on the critical path is joined instead of kept apart where that narrows the
-    cell and leaves a solution, a number of pairs at most.
+    A pair of one net at a corner that closes a positive cycle is joined instead of kept apart, and so is each such
+    pair on the critical path where that narrows the cell and leaves a solution, a number of pairs at most.
     """
     corners = []
-    solved = _solve(sketch, constraints(sketch, rules, corners), rules)
+    found = constraints(sketch, rules, corners)
     tried = set()
+    while True:
+        try:
+            solved = _solve(sketch, found, rules)
+            break
+        except CycleError as error:
+            closing = [constraint.corner for constraint in error.cycle if constraint.corner >= 0]
+            if not closing or len(tried) == CORNER_TRIALS:
+                raise
+            tried.add(closing[0])
+            found = _joined(found, corners, closing[0])
     for _ in range(CORNER_TRIALS):
         open_corners = [constraint.corner for constraint in critical_path(solved.found, solved.setter)
                         if constraint.corner >= 0 and constraint.corner not in tried]
@@ -666,7 +704,7 @@ def least_width(sketch, rules):
             break
         corner = open_corners[0]
         tried.add(corner)
-        trial = [constraint for constraint in solved.found if constraint.corner != corner] + corners[corner]
+        trial = _joined(solved.found, corners, corner)
         try:
             joined = _solve(sketch, trial, rules)
         except CompactionError:
@@ -674,6 +712,10 @@ def least_width(sketch, rules):
         if joined.least < solved.least:
             solved = joined
     return solved
+
+
+def _joined(found, corners, corner):
+    return [constraint for constraint in found if constraint.corner != corner] + corners[corner]
 
 
 def _solve(sketch, found, rules):

@@ -21,8 +21,8 @@ LAYERS = {
     "boundary": "prBoundary.boundary",
 }
 
-# routing layers whose same-net pieces are joined and grown to the least area
-NET_LAYERS = (("m1", "M1.b", "M1.d"), ("m2", "M2.b", "M2.d"), ("poly", "Gat.b", "Gat.e"))
+# routing layers whose same-net pieces are joined and grown to the least area: width, space and area rules
+NET_LAYERS = (("m1", "M1.a", "M1.b", "M1.d"), ("m2", "M2.a", "M2.b", "M2.d"), ("poly", "Gat.a", "Gat.b", "Gat.e"))
 
 
 class DrawError(Exception):
@@ -35,7 +35,7 @@ class Canvas:
         self.layout.dbu = DBU
         self.cell = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*layers[value]) for key, value in LAYERS.items()}
-        self.nets = {key: {} for key, _, _ in NET_LAYERS}
+        self.nets = {key: {} for key, *_ in NET_LAYERS}
 
     def box(self, layer, left, bottom, right, top):
         if right <= left or top <= bottom:
@@ -421,14 +421,22 @@ def _more_contacts(placement, grid, routes):
 def _join(canvas, template):
     """Same-net gaps under the space rule are filled, then pieces under the least area grow where there is room."""
     rules = template.rules
-    for layer, space_rule, area_rule in NET_LAYERS:
+    for layer, width_rule, space_rule, area_rule in NET_LAYERS:
+        width = nm(rules[width_rule], template.grid)
         space = nm(rules[space_rule], template.grid)
         # closing by just under half the space joins every same-net gap below the rule, and no wider one
         fill = -(-(space - template.grid) // 2)
         for net, region in sorted(canvas.nets[layer].items()):
             merged = region.merged()
             closed = merged.sized(fill).sized(-fill)
-            for polygon in (closed - merged).each():
+            added = closed - merged
+            # pieces that share less than the least width across their gap would be joined by a neck that narrow
+            narrow = closed.width_check(width).polygons(1).interacting(added)
+            if not narrow.is_empty():
+                box = narrow.bbox()
+                raise DrawError(f"{net} {layer} pieces at ({box.center().x * DBU:.3f}, {box.center().y * DBU:.3f}) "
+                                f"would be joined by a piece narrower than {width_rule} ({rules[width_rule]} um)")
+            for polygon in added.each():
                 for piece in polygon.decompose_trapezoids(db.Polygon.TD_simple):
                     box = piece.bbox()
                     canvas.net_box(net, layer, (box.left, box.bottom, box.right, box.top))
