@@ -25,7 +25,7 @@ PDK_ROOT must point at the folder that holds ihp-sg13g2, and FLOW_HOME at OpenRO
 
 Only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failing item is listed on signoff/pending, with its reason. CI fails on `SIGNOFF FAIL` and on `SIGNOFF ERROR`.
 
-The Python packages are klayout, numpy, scipy, matplotlib and pytest. `make` installs all five from PyPI into .venv. Every one of them is served by PyPI, so no substitute is used.
+The Python packages are klayout, numpy, scipy, matplotlib and pytest, pinned in pyproject.toml. `make` installs all five from PyPI into .venv. Every one of them is served by PyPI, so no substitute is used.
 
 ## Other targets
 
