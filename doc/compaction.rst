@@ -128,9 +128,9 @@ Results
 -------
 
 The three latches, each in the committed order that the placement search wrote when it began to rank candidates
-by their compacted width, as ``make cells`` printed them in the working copy on 2026-12-20. The least width is the
-longest path before it is rounded up to whole sites. A rule marked "(corner)" or "(filled)" keeps two pieces of one
-net at a corner apart or their corner filled.
+by their compacted width, as ``make cells`` printed them in the CI run of 2026-12-21 (commit 1eafa06). The least
+width is the longest path before it is rounded up to whole sites. A rule marked "(corner)" or "(filled)" keeps two
+pieces of one net at a corner apart or their corner filled.
 
 .. list-table::
    :header-rows: 1

@@ -318,14 +318,15 @@ Size
 The cell is 18.72 um by 3.78 um, which is 70.762 um2, 2.29 times the area of sg13g2_dlhq_1. It holds 29 devices in
 43 gate columns of the committed order, written by ``make place``, and is routed in Metal1 and GatPoly alone, with
 no Metal2 and no Via1, in 37 passes. Routed on the grid it is 22.56 um wide, and compaction brings it to a least
-width of 18.260 um, 0.02 um over 38 sites, so it takes 39. ``make cells`` printed these figures in the working copy
-on 2026-12-20 (``ga_hipercg_lat_1: 29 devices, 18.72 x 3.78 um = 70.762 um2, 22.56 um as routed and 18.260 um
-least, Metal2 0.000 um2, 0 Via1, routed in 37 passes``), and signoff's figure ga_hipercg_lat_1.area_um2 was 70.762.
+width of 18.285 um, 0.045 um over 38 sites, so it takes 39. ``make cells`` printed these figures in the CI run of
+2026-12-21 (``ga_hipercg_lat_1: 29 devices, 18.72 x 3.78 um = 70.762 um2, 22.56 um as routed and 18.285 um least,
+Metal2 0.000 um2, 0 Via1, routed in 37 passes``), and signoff's figure ga_hipercg_lat_1.area_um2 was 70.762.
 
 Its extra connections (int1a and int1b to I1, qint to I2, GATE_N to MN10) crowd the same eight tracks. Of the 14
 candidates of the placement search only three converged within 40 passes, each with 6 to 12 Via1, and single moves
 took the Via1 out at the cost of width: the order before the last step held 2 Via1 at 17.76 um. The critical path
-holds 20 Cnt.f, 11 Gat.b, 9 M1.b and 4 Gat.d constraints, where gate contacts stand side by side on the gate track.
+holds 19 Cnt.f, 11 Gat.b, 9 M1.b, 3 Gat.d and 3 corner Gat.b constraints, where gate contacts stand side by side on
+the gate track.
 The cell misses the target of 16.32 um (34 sites), which is listed on signoff/pending.
 
 ga_dice_lat_1
@@ -350,11 +351,11 @@ Size
 
 The cell is 17.28 um by 3.78 um, which is 65.318 um2, 2.12 times the area of sg13g2_dlhq_1. It holds 30 devices in
 43 gate columns of the committed order, written by ``make place``, and is routed in 14 passes. Routed on the grid it
-is 22.56 um wide, and compaction brings it to a least width of 17.200 um (36 sites). ``make cells`` printed these
-figures in the working copy on 2026-12-20 (``ga_dice_lat_1: 30 devices, 17.28 x 3.78 um = 65.318 um2, 22.56 um as
-routed and 17.200 um least, Metal2 0.432 um2, 2 Via1, routed in 14 passes``), and signoff's figure
-ga_dice_lat_1.area_um2 was 65.318. The critical path holds 24 Cnt.f, 10 Gat.b, 7 M1.b and 6 Gat.d constraints. The
-cell misses the target of 16.80 um (35 sites), which is listed on signoff/pending.
+is 22.56 um wide, and compaction brings it to a least width of 17.225 um (36 sites). ``make cells`` printed these
+figures in the CI run of 2026-12-21 (``ga_dice_lat_1: 30 devices, 17.28 x 3.78 um = 65.318 um2, 22.56 um as routed
+and 17.225 um least, Metal2 0.432 um2, 2 Via1, routed in 14 passes``), and signoff's figure ga_dice_lat_1.area_um2
+was 65.318. The critical path holds 23 Cnt.f, 9 Gat.b, 7 M1.b, 5 Gat.d and 3 corner Gat.b constraints. The cell
+misses the target of 16.80 um (35 sites), which is listed on signoff/pending.
 
 One storage node, n2, runs a Metal2 strap from the second track to the sixth with a Via1 at each end, which takes
 one of the block router's vertical Metal2 tracks over the middle of the cell. The strap ends 0.63 um above the
@@ -391,13 +392,14 @@ All cases of one stored value run in one ngspice process, and each search in one
 hits_hiper_lat, hits_hipercg_lat, hits_dice_lat and hits_kit_dlhq (sg13g2_dlhq_1, held with GATE low), run at tt and
 ss on the netlists that signoff extracts. Each prints its ngspice runs and core-seconds.
 
-In the ``make hits-report`` run of 2026-12-20 on the layouts in the orders of the compacted-width search, no hit up
-to 100 fC upset a Gavrel latch at tt or ss, and no int2 or int3 hit lost int1a or int1b. The least critical charges
-are those of a glitch on Q that the latch recovers from. The kit's latch was upset by 9 of its cases at each corner.
-Before compaction the same report gave ga_hiper_lat_1 28.1 fC at tt and 19.5 fC at ss, so compaction raised its
-least charge by 0.4 fC at each corner, about the 2% to which the bisection resolves it. The new order of
-ga_dice_lat_1 lowered its least charges from 45.3 and 28.1 fC to 44.5 and 27.0 fC, and those of ga_hipercg_lat_1
-stayed at 26.2 and 18.4 fC.
+In the ``make hits-report`` run of 2026-12-21 on the layouts of the CI run of that day, no hit up to 100 fC upset a
+Gavrel latch at tt or ss, and no int2 or int3 hit lost int1a or int1b. The least critical charges are those of a
+glitch on Q that the latch recovers from. The kit's latch was upset by 9 of its cases at each corner. Before
+compaction the same report gave ga_hiper_lat_1 28.1 fC at tt and 19.5 fC at ss, so compaction raised its least
+charge by 0.4 fC at each corner, about the 2% to which the bisection resolves it. The new order of ga_dice_lat_1
+lowered its least charges from 45.3 and 28.1 fC to 44.5 and 27.0 fC, and those of ga_hipercg_lat_1 stayed at 26.2
+and 18.4 fC. Keeping the poly joins of the compactor at the width rule moved three charges of single cases by
+0.8 fC and no least charge.
 
 .. list-table::
    :header-rows: 1
@@ -552,12 +554,12 @@ Both nets of a pair are hit at once with q_max each, both stored values, each ne
 20 ns after the hit. ``least_critical_um`` is the spacing of the closest critical pair, or the cell's width where no
 pair is critical, and ``critical_pairs`` counts them. All pairs of one stored value run in one ngspice process.
 
-In the ``make spacing-report`` run of 2026-12-20 on the layouts in the orders of the compacted-width search, the
-same pairs were critical at tt and at ss. In ga_hiper_lat_1 8 of its 10 pairs upset Q, and only int2 with int3 and
-int1a with int1b held. The closest critical pair is qint and int2, 0.64 um apart in the nMOS row. In
-ga_hipercg_lat_1 the 4 pairs that include qint and the 2 that pair int3 with int1a or int1b are critical, the closest
-again qint and int2, at 0.835 um. Every pair of DICE nodes upsets Q, and n1 with n2, like n3 with n4, lies 0.46 um
-apart. The 104 double hits took 12 ngspice runs and 196 core-seconds.
+In the ``make spacing-report`` run of 2026-12-21 on the layouts of the CI run of that day, the same pairs were
+critical at tt and at ss. In ga_hiper_lat_1 8 of its 10 pairs upset Q, and only int2 with int3 and int1a with int1b
+held. The closest critical pair is qint and int2, 0.64 um apart in the nMOS row. In ga_hipercg_lat_1 the 4 pairs
+that include qint and the 2 that pair int3 with int1a or int1b are critical, the closest again qint and int2, at
+0.86 um. Every pair of DICE nodes upsets Q, n3 with n4 lies 0.46 um apart and n1 with n2 0.465 um. The 104 double
+hits took 12 ngspice runs and 174 core-seconds.
 
 .. include:: spacing.rst
 
@@ -631,9 +633,8 @@ Library
 -------
 
 Every drawn cell against the kit's latch. The figures of the Gavrel cells are from ``make cells`` and
-``signoff run signoff/gavrel.toml`` in the working copy on 2026-12-20, in the orders that the placement search wrote
-when it began to rank candidates by their compacted width, and those of sg13g2_dlhq_1 from the kit's LEF and
-netlist.
+``signoff run signoff/gavrel.toml`` in the CI run of 2026-12-21, in the orders that the placement search wrote when
+it began to rank candidates by their compacted width, and those of sg13g2_dlhq_1 from the kit's LEF and netlist.
 
 .. list-table::
    :header-rows: 1
@@ -679,8 +680,8 @@ netlist.
 Sign-off status
 ---------------
 
-The CI run of 2026-12-20 on a clean clone of the revision that added the dominance and write benches ended with this
-verdict::
+The CI run of 2026-12-21 on a clean clone of commit 1eafa06, which keeps the poly joins of the compactor at the
+width rule, ended with this verdict::
 
    SIGNOFF OPEN gavrel (not signed off): 8 passed; open: routed, logic, liberty, arcs, spec; not applicable: lock, goals
 
@@ -693,4 +694,4 @@ hipercg_lat_driven with 8 undriven cases of 12 at each corner, as they must. The
 checks fail on items that are listed, with their reasons, on ``signoff/pending``. These are the routed block, the
 Verilog models, the Liberty files and their arcs, and the flip-flop's rows. In the same run ``make access`` routed
 1402 instances (each cell in four flips at seven offsets, among kit cells) with no violation and no pin-access error.
-The spacing benches, added after that run, report stretch rows only.
+The spacing benches report stretch rows only.

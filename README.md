@@ -47,7 +47,19 @@ The Python packages are klayout, numpy, scipy, matplotlib and pytest, pinned in 
 
 .ci/run installs what it uses into a fresh clone (python's venv module where it is missing, and the five packages) and runs `make test`. It prints the time of each stage (install, unit, cells, signoff, access) and their run counts (tests and ngspice runs, cells drawn with their routing passes and route and compaction core-seconds, sign-off checks, instances routed by OpenROAD), then signoff/pending. The run passes only when the unit tests pass, the sign-off ends in `SIGNOFF PASS` or `SIGNOFF OPEN`, and OpenROAD reports no pin-access error and no violation. The sign-off stage runs the hit benches of the three latches and the kit's latch, the held-clock and dominance benches of the two HiPeR latches and the write and spacing benches of the three latches at tt and ss, and the planted MP3 and plain-loop faults, and CI prints the ngspice runs and core-seconds of each kind of bench.
 
-CI must end within 60 minutes on two cores, so its budget is kept in core-minutes. Two CI runs of 2026-12-20 on clean clones of the orders that the compacted-width search wrote, pinned to two cores with an empty HOME, took 802 and 961 s: install 38 and 38 s, unit tests 80 and 91 s, cells 19 and 24 s (routing and compaction of the three latches 16.9 and 21.5 core-seconds), signoff 485 and 631 s, and access 179 and 176 s. Every stage of the second run was slower by about the same share, so the machine's speed varies between runs. Of the signoff stage the hit benches took 674 and 870 core-seconds in the spec check, and 155 and 199 in the MP3 fault. The CI run that added the held-clock benches took 1676 s: install 53 s, unit tests 135 s, cells 29 s, signoff 1264 s and access 194 s. Its hit benches took 1073 core-seconds and the held-clock benches 477 in the spec check, and the two faults 233 and 351 (each fault's copy reruns only the bench of the row it names). The unit stage alone ran half as long again as before, so part of the rise is the machine. The CI run that added the dominance and write benches took 1729 s: install 56 s, unit tests 157 s, cells 30 s, signoff 1269 s and access 216 s, with the hit benches at 852 core-seconds, the held-clock benches at 441, the write benches at 421 and the dominance benches at 21 in the spec check. The double hits of the spacing benches took 196 core-seconds in `make spacing-report`. The characteriser, still to come, must fit in the rest.
+CI must end within 60 minutes on two cores, so its budget is kept in core-minutes. The CI run of 2026-12-21 on a clean clone of commit 1eafa06, pinned to two cores with an empty HOME, took 1995 s: install 44 s, unit tests 165 s (913 tests, 44 ngspice runs), cells 27 s (routing and compaction of the three latches 23.4 core-seconds), signoff 1575 s and access 182 s. In the signoff stage the spec check's benches took, in ngspice runs and core-seconds:
+
+| bench | runs | core-s |
+|---|---|---|
+| hit | 104 | 949 |
+| held-clock | 47 | 488 |
+| write | 15 | 486 |
+| double-hit | 12 | 211 |
+| dominance | 10 | 31 |
+| hit, in the MP3 fault | 23 | 268 |
+| held-clock, in the plain-loop fault | 34 | 374 |
+
+DRC took 164 s and the abutment check 318 s of the same stage. The characteriser, still to come, must fit in the remaining 27 minutes.
 
 ## Repository
 
@@ -61,7 +73,7 @@ CI must end within 60 minutes on two cores, so its budget is kept in core-minute
 | lib/ | committed views: lib/spice (schematics) and lib/lef |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the library manual, its generated tables (doc/tables, doc/ratios.rst, doc/hits.rst, doc/spacing.rst, doc/sweep.rst) and the design review table |
-| tests/ | unit tests, and tests/cases for inputs that the project writes: hand-written placements of the router's tests (routing/), planted LEF files of the access array (access/), a planted size set that the write check fails (ratios/), and the schematic probes of the second review, run outside CI (review/); tests/faults for the planted faults that signoff's faults check applies |
+| tests/ | unit tests, and tests/cases for inputs that the project writes: hand-written placements of the router's tests (routing/), planted LEF files of the access array (access/), a planted size set that the write check fails (ratios/), a size point of ga_hiper_lat_1 whose poly join the kit's DRC once refused (poly_join/), a size point of ga_dice_lat_1 whose compaction still ends in a positive cycle (cycle/, listed on signoff/pending), and the schematic probes of the second review, run outside CI (review/); tests/faults for the planted faults that signoff's faults check applies |
 | build/ | everything built, never committed |
 
 Planned and not present yet: the delay and energy benches, the characterise and loop modules of gavrel/, the bench decks in benches/, Liberty and Verilog under lib/, the routed block in block/, the cell datasheets in doc/cells/, and tests/fixtures.
