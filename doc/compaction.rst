@@ -115,6 +115,7 @@ pSD.c.
 Constraints with a positive cycle that no join of a corner pair opens have no solution, and the build fails with
 the rules and shapes on the cycle. One size point of ga_dice_lat_1 in its committed order fails this way
 (tests/cases/cycle), and it is listed on signoff/pending.
+
 An input whose routed shapes already break a rule in a way that no move in x can mend (two nets overlapping, a
 contact with no Metal1 around it, a gate that crosses no diffusion), a shape that is empty or anchored to no
 variable, and a wire that runs from right to left are refused with the shape named. After the second pass every
