@@ -2,7 +2,7 @@ import math
 
 import klayout.db as db
 
-from gavrel.layout.compact import Sketch, compact
+from gavrel.layout.compact import AREA, JOINED, SPACE, WIDTH, Sketch, compact
 from gavrel.layout.lef import join_spans
 from gavrel.layout.placer import ROWS, SUPPLIES
 from gavrel.layout.template import DBU, nm, up
@@ -21,8 +21,9 @@ LAYERS = {
     "boundary": "prBoundary.boundary",
 }
 
-# routing layers whose same-net pieces are joined and grown to the least area: width, space and area rules
-NET_LAYERS = (("m1", "M1.a", "M1.b", "M1.d"), ("m2", "M2.a", "M2.b", "M2.d"), ("poly", "Gat.a", "Gat.b", "Gat.e"))
+# routing layers whose same-net pieces are joined and grown to the least area, with the compactor's width, space
+# and area rules
+NET_LAYERS = tuple((layer, WIDTH[layer], SPACE[layer], AREA[layer]) for layer in JOINED)
 
 
 class DrawError(Exception):
