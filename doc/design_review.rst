@@ -686,7 +686,8 @@ The held-clock benches as built
 -------------------------------
 
 Building the held-clock benches on the extracted latches changed three details of the plan and one of the planted
-fault. Each was found in a run and fixed before the benches went into CI.
+fault. Each was found in a run and fixed before the benches went into CI. HC-5, found later, bounds the manual's
+claims.
 
 .. list-table::
    :header-rows: 1
@@ -731,6 +732,12 @@ fault. Each was found in a run and fixed before the benches went into CI.
        2 Via1). It changes the loop's gates only, and no device.
      - signoff's faults check in CI, which builds the faulted copy with ``make views`` and simulates
        hipercg_lat_driven on it.
+   * - HC-5
+     - Off the sign-off corners the held-clock claims fail: cold ss 1.08 V leaves HiPeR-CG's ``qint`` floating;
+       fast, hot corners shorten HiPeR's float.
+     - medium
+     - The manual states both failing cases.
+     - None; benches bind at tt and ss.
 
 
 

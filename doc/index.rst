@@ -301,8 +301,10 @@ ga_hipercg_lat_1 is the HiPeR-CG latch of the HiPeR paper, Section 5, with the p
 It differs from the HiPeR latch in three places. MP7 and MN7, gated by int1a and int1b, make I1 a C-element of
 int3, int1a and int1b, so int2 is driven and no longer follows a hit on int3. MP8 and MN8, gated by qint, make I2 a
 C-element of int2 and qint, so int3 no longer follows a hit on int2. MN10, gated by GATE_N, cuts the pull-down of the
-output C-element while the latch is transparent, so TG1 does not fight it. qint is then never left floating while
-the latch holds.
+output C-element while the latch is transparent, so TG1 does not fight it. At the two sign-off corners, tt at
+1.2 V and 25 C and ss at 1.08 V and 125 C, a single hit then never leaves ``qint`` floating while the latch holds.
+With slow transistors at 1.08 V and 0 C or below, a q_max hit on int2 still leaves ``qint`` floating, and Q gives
+way to the i_test of the held-clock benches: the hit drives int2 past its rail, and int1a or int1b is lost.
 
 .. include:: tables/ga_hipercg_lat_1.rst
 
@@ -521,6 +523,10 @@ crossed at 986.0 ns against 984.5 ns in two stages.
      - 100, no case flips the loop
      - 13.1 fF, 212 ns
      - not measured
+
+These figures hold at the two sign-off corners only. Leakage sets HiPeR's float time, so it falls steeply as leakage
+grows and is far shorter at fast, hot corners. A HiPeR latch whose clock is held longer than its float time loses
+its value after a hit that flips its second loop.
 
 The netlist's capacitors hold 5.3 fF of the capacitance on ``qint`` in ga_hiper_lat_1 and 6.9 fF in
 ga_hipercg_lat_1, and the devices the rest. At tt, three of the six floating cases of ga_hiper_lat_1 still held Q at
