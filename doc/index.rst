@@ -525,8 +525,8 @@ crossed at 986.0 ns against 984.5 ns in two stages.
      - not measured
 
 These figures hold at the two sign-off corners only. Leakage sets HiPeR's float time, so it falls steeply as leakage
-grows and is far shorter at fast, hot corners. A HiPeR latch whose clock is held longer than its float time loses
-its value after a hit that flips its second loop.
+grows and is far shorter at fast, hot corners. A HiPeR latch whose clock is held longer than its float time can
+lose its value after a hit that flips its second loop.
 
 The netlist's capacitors hold 5.3 fF of the capacitance on ``qint`` in ga_hiper_lat_1 and 6.9 fF in
 ga_hipercg_lat_1, and the devices the rest. At tt, three of the six floating cases of ga_hiper_lat_1 still held Q at
